@@ -1,0 +1,51 @@
+# LUCEM build, benches and sign-off
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := lucem_bit lucem_mux2 lucem_latch lucem_inv lucem_inv_x4 lucem_nand2 lucem_nand3 lucem_nor2
+SEQUENCES := smoke pattern standby power
+CONFIG := signoff/lucem.toml
+CORNER ?= tt
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+STIMULI := $(SEQUENCES:%=build/benches/%.stim)
+
+.PHONY: all netlists stimuli test signoff check sim clean
+
+all: netlists stimuli
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder under HOME, and runs started together need an in-memory undo
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/$(@D) -N $(@F) $< > $@.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { cat $@.log; echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+stimuli: $(STIMULI)
+
+build/benches/%.stim: benches/%.tcl benches/sequence.tcl
+	@mkdir -p $(@D)
+	tclsh $< build/benches/$*
+
+test:
+	tclsh tests/run.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+# the README's test command: unit tests, then the whole sign-off, then what stays open
+check: all
+	tclsh tests/run.tcl
+	signoff run $(CONFIG) | tee build/signoff.log
+	@echo "PENDING (signoff/pending)"
+	@cat signoff/pending
+	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+
+# one bench at one corner while designing: make sim BENCH=smoke CORNER=tt
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

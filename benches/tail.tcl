@@ -1,0 +1,252 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root measure lognormal.tcl]
+source [file join $root measure header.tcl]
+
+proc fail {message} {
+    puts stderr "tail: $message"
+    exit 1
+}
+
+# OPTIONS
+set seeds 200
+foreach {option value} $argv {
+    switch -- $option {
+        --seeds {
+            if {![regexp {^[1-9][0-9]*$} $value]} {
+                fail "--seeds needs a positive whole number, got \"$value\""
+            }
+            set seeds $value
+        }
+        default {
+            fail "unknown argument \"$option\" (usage: tclsh benches/tail.tcl ?--seeds N?)"
+        }
+    }
+}
+
+# ENVIRONMENT
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+if {![string is double -strict $vdd] || $vdd <= 0} {
+    fail "SIGNOFF_VDD \"$vdd\" is not a positive voltage"
+}
+set netlist [file normalize $env(SIGNOFF_NETLIST)]
+set column [file join $root spice lucem_column.sp]
+foreach path [list $env(SIGNOFF_HEADER) $netlist $column] {
+    if {![file readable $path]} {
+        fail "can't read $path"
+    }
+}
+set handle [open $env(SIGNOFF_HEADER)]
+set header [read $handle]
+close $handle
+
+set folder $env(SIGNOFF_DIR)
+if {![file isdirectory $folder]} {
+    fail "run folder $folder does not exist"
+}
+cd $folder
+
+# NGSPICE START-UP
+set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+if {![file readable $init]} {
+    fail "can't read the kit's ngspice start-up file $init"
+}
+file copy -force $init .spiceinit
+set handle [open .spiceinit a]
+puts $handle "set num_threads=1"
+close $handle
+set env(PDK) ihp-sg13g2
+
+# TIMING
+set rise_ns 50
+set edge_ns 20
+set hold_ns 1000
+set fall_ns [expr {$rise_ns + $hold_ns}]
+set stop_ns [expr {$fall_ns + $hold_ns}]
+
+# DECK
+proc rail {high} {
+    return [expr {$high ? "VDD" : "VSS"}]
+}
+
+set half [expr {$vdd / 2.0}]
+set lines [list \
+    "* LUCEM tail: level-1 select edge to column output, words 14 and 15" \
+    ".include tail_header.spice" \
+    ".include $netlist" \
+    ".include $column" \
+    "" \
+    "* SUPPLIES" \
+    "vdd VDD 0 $vdd" \
+    "vss VSS 0 0" \
+    "" \
+    "* ADDRESS BIT" \
+    "va a0 0 PWL(0 0 ${rise_ns}n 0 [expr {$rise_ns + $edge_ns}]n $vdd ${fall_ns}n $vdd [expr {$fall_ns + $edge_ns}]n 0)" \
+    "xa0b a0b a0 VDD VSS sg13g2_inv_1" \
+    "xaddr0 addr0 a0b VDD VSS sg13g2_inv_2" \
+    "" \
+    "* LEVEL 1 SELECT OF MUX 7" \
+    "xlat1_7 addr0 VDD VSS q1_7 qb1_7 VDD VSS lucem_latch" \
+    "xdrv1_7 qb1_7 S1_7 VDD VSS lucem_inv_x4" \
+    "xdrvb1_7 q1_7 S1B_7 VDD VSS lucem_inv_x4" \
+    "cs1_7 S1_7 VSS 20f" \
+    "csb1_7 S1B_7 VSS 20f" \
+    "" \
+    "* MUX 7 OF THE OTHER 15 COLUMNS"]
+for {set index 1} {$index <= 15} {incr index} {
+    lappend lines "xload$index VSS VDD S1_7 S1B_7 yload$index VDD VSS lucem_mux2"
+}
+
+# Only S1_7 and S1B_7 move; every other select holds the path of words 14 and 15.
+set ports [list VSS]
+for {set word 0} {$word < 16} {incr word} {
+    lappend ports VSS
+}
+for {set word 0} {$word < 16} {incr word} {
+    lappend ports VDD
+}
+for {set mux 0} {$mux < 7} {incr mux} {
+    lappend ports VSS
+}
+lappend ports S1_7
+for {set mux 0} {$mux < 7} {incr mux} {
+    lappend ports VDD
+}
+lappend ports S1B_7
+foreach {count on} {4 3 2 1 1 0} {
+    for {set mux 0} {$mux < $count} {incr mux} {
+        lappend ports [rail [expr {$mux == $on}]]
+    }
+    for {set mux 0} {$mux < $count} {incr mux} {
+        lappend ports [rail [expr {$mux != $on}]]
+    }
+}
+lappend ports Y VDD VSS
+
+lappend lines "" "* COLUMN AND OUTPUT BUFFER INPUT" \
+    "xcolumn [join $ports]" \
+    "+ lucem_column" \
+    "xout Y yb VDD VSS lucem_inv"
+
+# Word 14 holds 0 and word 15 holds 1, so Y follows S1_7.
+set presets [list "v(q1_7)=0" "v(qb1_7)=$vdd"]
+for {set word 0} {$word < 16} {incr word} {
+    lappend presets "v(xcolumn.xbit$word.s)=[expr {$word % 2 ? $vdd : 0}]"
+}
+lappend lines "" "* PRESET" ".ic [join $presets]"
+
+# At the project's tolerances the select and output edges took 2.5 ns steps, and linear
+# interpolation across them moved a 20 ns delay by up to 14% against 1 ns steps. A tighter
+# truncation tolerance holds that to 3% at a sixth of the iterations of 1 ns steps.
+lappend lines "" "* ANALYSIS" \
+    ".option trtol=1 acct" \
+    ".save v(S1_7) v(Y)" \
+    ".tran 50n ${stop_ns}n" \
+    ".meas tran rise_delay trig v(S1_7) val=$half rise=1 targ v(Y) val=$half rise=1" \
+    ".meas tran fall_delay trig v(S1_7) val=$half fall=1 targ v(Y) val=$half fall=1" \
+    ".meas tran y_start find v(Y) at=${rise_ns}n" \
+    ".meas tran y_high find v(Y) at=${fall_ns}n" \
+    ".meas tran y_end find v(Y) at=${stop_ns}n" \
+    ".end"
+
+set handle [open tail.sp w]
+puts $handle [join $lines \n]
+close $handle
+
+# RUNS
+proc measure {text name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        return ""
+    }
+    return $value
+}
+
+set delays(rise) {}
+set delays(fall) {}
+set iterations 0
+set started [clock milliseconds]
+for {set seed 1} {$seed <= $seeds} {incr seed} {
+    if {[catch {header::mismatch $header $seed} text]} {
+        fail "header: $text"
+    }
+    set handle [open tail_header.spice w]
+    puts $handle $text
+    close $handle
+
+    set log [format tail_%03d.log $seed]
+    set where "seed $seed ([file join $folder $log])"
+    set failed [catch {exec -ignorestderr -- ngspice -b tail.sp -o $log > tail_ngspice.out} message]
+    if {![file readable $log]} {
+        fail "ngspice left no log at $where: $message"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+
+    if {[regexp -nocase -line {^.*(error|non-existent|too small|aborted).*$} $text line]} {
+        fail "ngspice reported \"[string trim $line]\" at $where"
+    }
+    if {$failed} {
+        fail "ngspice failed at $where: $message"
+    }
+    foreach polarity {rise fall} {
+        set delay [measure $text ${polarity}_delay]
+        if {$delay eq ""} {
+            fail "no $polarity delay at $where"
+        }
+        if {$delay <= 0} {
+            fail "$polarity delay $delay s is not positive at $where"
+        }
+        lappend delays($polarity) [expr {$delay * 1e9}]
+    }
+
+    # Each edge must start from a settled Y, or the next delay is timed from a moving output.
+    foreach {name high} {y_start 0 y_high 1 y_end 0} {
+        set level [measure $text $name]
+        if {$level eq ""} {
+            fail "no $name level at $where"
+        }
+        if {$high ? $level < 0.9 * $vdd : $level > 0.1 * $vdd} {
+            fail "Y is at $level V for $name, not settled within 10% of its rail, at $where"
+        }
+    }
+
+    if {![regexp -line {^Transient iterations\s*=\s*(\d+)} $text -> count]} {
+        fail "no transient iteration count at $where"
+    }
+    incr iterations $count
+}
+set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+# FIT
+set worst_tail 0.0
+set worst_gap 0.0
+foreach polarity {rise fall} {
+    set count [llength $delays($polarity)]
+    if {$count != $seeds} {
+        fail "$count $polarity delays for $seeds seeds"
+    }
+    if {[catch {
+        set fit($polarity) [lognormal::fit $delays($polarity)]
+        set gap [lognormal::quantile_gap $delays($polarity) $fit($polarity)]
+        set tail [lognormal::at_sigma $fit($polarity) 5]
+    } message]} {
+        fail "$polarity fit: $message"
+    }
+    set worst_tail [expr {max($worst_tail, $tail)}]
+    set worst_gap [expr {max($worst_gap, $gap)}]
+}
+
+# FIGURES
+puts [format "access_5sigma_ns = %.3f" $worst_tail]
+puts [format "fit_gap_sigma = %.4f" $worst_gap]
+foreach polarity {rise fall} {
+    puts [format "median_%s_ns = %.3f" $polarity [dict get $fit($polarity) median]]
+    puts [format "sigma_%s = %.4f" $polarity [dict get $fit($polarity) sigma]]
+}
+puts "iterations = $iterations"
+puts stderr [format "tail: %d seeds in %.1f s, %.2f s a seed" $seeds $seconds [expr {$seconds / $seeds}]]

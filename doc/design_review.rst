@@ -1,0 +1,118 @@
+LUCEM plan review
+=================
+
+The plan was reviewed before any circuit work, with only the specification
+and the plan to hand. Concrete cases were worked through it, and only faults
+that a case could show were kept. A second reading of the plan added two
+cases (S1 and S2). The table keeps each failing case, how serious it is, the
+fix, and the run that covers it. No limit was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With held selects, a level-1 latch often already points at the new
+       word, so the pattern never made the slowest read (latch opening,
+       flip and a four-level ripple).
+     - serious
+     - Each read pass of the pattern has the reads 4, 0, 5 and 12, 0, 13.
+       The step to 0 leaves a0 in the level-1 latch, so the next read must
+       flip it.
+     - pattern bench, ``flip_access_ns`` beside ``access_ns``
+   * - R2
+     - Latch enables built from the active-low predecoder lines kept the
+       latch of the addressed mux closed.
+     - serious
+     - Predecoder B gives both polarities, and every enable is a NAND of the
+       active-high lines and RE followed by an inverter.
+     - smoke and pattern, every word read after an address neighbour
+   * - R3
+     - A minimum write gate misses 400 ns in the worst of 200 mismatch runs.
+     - serious
+     - Write gate and write drivers at 0.5 um or wider, TG leakage counted
+       in the array.
+     - write bench, 200 samples, every cell of a word, both polarities
+   * - R4
+     - Swapping every model section for its mismatch twin asks for a DIO
+       section that does not exist, and a second seed line can freeze all
+       runs.
+     - serious
+     - The tail command swaps only MOSlv, MOShv, RES, CAP and HBT, writes
+       one seed line, and fails on a missing section, a short set or a zero
+       sigma.
+     - ``tests/header.test.tcl``, ``tests/lognormal.test.tcl``, tail bench
+   * - R5
+     - The tail bench loaded its select line with one column instead of 16,
+       and timed from an edge where several selects moved.
+     - serious
+     - The switching select lines carry the other 15 columns' gates as
+       devices and 20 fF of wire, and the path moves between words 14 and
+       15 only.
+     - tail bench
+   * - R6
+     - The tail command and CI did not fit their time.
+     - serious
+     - About 400 devices a seed, both polarities in one transient, one
+       process at a time, long runs listed first. Every bench prints its
+       iteration count.
+     - ``iterations`` of every bench, CI time in the README
+   * - R7
+     - Standby was taken in a benign state that depended on latch races.
+     - moderate
+     - A bench of its own with two states set by writes (all 0x0000 against
+       DIN 0xFFFF, and the checkerboard with alternating held selects). It
+       prints the larger.
+     - standby bench
+   * - R8
+     - The first read started from an undefined DOUT, and one failed
+       measure voided the whole run.
+     - moderate
+     - Each pass starts with reads of 15, 4 and 0 that are not timed, and a
+       read that does not cross is an error, never a failed measure.
+     - ``tests/reads.test.tcl``, pattern bench
+   * - R9
+     - Access and tail budgets gave the tree different medians.
+     - moderate
+     - One tree median for both rows.
+     - tail bench median against pattern access
+   * - R10
+     - The write bench left out the write strobe.
+     - moderate
+     - The bench has the WCLK input chain and the strobe gate loaded by all
+       16 word gates, timed from WCLK at the pin.
+     - write bench
+   * - R11
+     - Widening the tree alone cannot reach the path sigma.
+     - moderate
+     - No minimum-width device on the read path, the cell's output inverter
+       at twice the minimum area. Lengths are all 0.13 um (see
+       ``doc/failures.rst``).
+     - tail bench, standby bench
+   * - R12
+     - CI was aimed at 35 minutes instead of 30.
+     - moderate
+     - Aimed at 30 minutes. The measured time is in the README.
+     - CI time in the README
+   * - S1
+     - The test controller has no defined clock phase. Clocked on either
+       WCLK edge it breaks the 500 ns setup and hold, and a model that just
+       captures on the falling edge would hide it.
+     - serious
+     - Not built yet. The controller must have its own clock and a
+       generated test WCLK that keep 500 ns of setup and hold, and the
+       model must flag any A, DIN or WE change from before WCLK rises until
+       the word line has closed.
+     - pending (controller and model)
+   * - S2
+     - The checkerboard holds only two distinct words, so a word gate wired
+       to the wrong predecoder lines passes smoke and pattern.
+     - serious
+     - Smoke writes a distinct value to each of the 16 words and reads all
+       16 back. The pattern keeps the checkerboard.
+     - smoke bench, and the planted fault ``word_gate_swap``

@@ -1,0 +1,77 @@
+namespace eval ::cli {
+    namespace export arguments number decimal
+}
+
+proc ::cli::number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+# Converted with scan so that a leading zero is not taken for octal.
+proc ::cli::decimal {text} {
+    scan $text %f
+}
+
+# SCHEDULE ?--wave FILE? ?--vdd VOLTS?, with the wave file and supply taken from
+# $SIGNOFF_DIR and $SIGNOFF_VDD when not given.
+proc ::cli::arguments {argv waveName} {
+    set usage "usage: [file tail $::argv0] SCHEDULE ?--wave FILE? ?--vdd VOLTS?"
+    set positional {}
+    set options [dict create]
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        set word [lindex $argv $i]
+        switch -- $word {
+            --wave - --vdd {
+                if {$i + 1 >= [llength $argv]} {
+                    error "$word needs a value\n$usage"
+                }
+                if {[dict exists $options $word]} {
+                    error "$word given twice\n$usage"
+                }
+                dict set options $word [lindex $argv [incr i]]
+            }
+            default {
+                if {[string match -* $word]} {
+                    error "unknown option $word\n$usage"
+                }
+                lappend positional $word
+            }
+        }
+    }
+    if {[llength $positional] != 1} {
+        error "expected one schedule file, got [llength $positional] arguments\n$usage"
+    }
+
+    # Wave file
+    if {[dict exists $options --wave]} {
+        set wave [dict get $options --wave]
+    } elseif {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set wave [file join $::env(SIGNOFF_DIR) $waveName]
+    } else {
+        error "no wave file: give --wave FILE or set SIGNOFF_DIR"
+    }
+
+    # Supply
+    if {[dict exists $options --vdd]} {
+        set vdd [dict get $options --vdd]
+        set origin "--vdd"
+    } elseif {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne ""} {
+        set vdd $::env(SIGNOFF_VDD)
+        set origin "SIGNOFF_VDD"
+    } else {
+        error "no supply: give --vdd VOLTS or set SIGNOFF_VDD"
+    }
+    if {![number $vdd] || [decimal $vdd] <= 0} {
+        error "$origin: \"$vdd\" is not a positive voltage"
+    }
+
+    return [dict create schedule [lindex $positional 0] wave $wave vdd [decimal $vdd]]
+}
+
+# Prints the message of any failure on stderr and exits 1.
+proc ::cli::run {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        puts stderr "[file tail $::argv0]: $message"
+        exit 1
+    }
+    exit 0
+}
