@@ -1,5 +1,5 @@
 namespace eval ::cli {
-    namespace export arguments number decimal
+    namespace export arguments number decimal schedule
 }
 
 proc ::cli::number {text} {
@@ -13,6 +13,40 @@ proc ::cli::decimal {text} {
 
 # SCHEDULE ?--wave FILE? ?--vdd VOLTS?, with the wave file and supply taken from
 # $SIGNOFF_DIR and $SIGNOFF_VDD when not given.
+# The records of a schedule file, each the line number, its place for
+# messages and the fields after the keyword.
+proc ::cli::schedule {path keyword names} {
+    if {![file isfile $path]} {
+        error "$path: no such schedule file"
+    }
+    set channel [open $path r]
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+
+    set records {}
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set line [string trim [regsub {#.*} $line ""]]
+        if {$line eq ""} {
+            continue
+        }
+        set where "$path line $lineNumber"
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne $keyword} {
+            error "$where: expected a $keyword line, found \"$line\""
+        }
+        if {[llength $fields] != [llength $names] + 1} {
+            error "$where: a $keyword takes [llength $names] fields ([join $names]), found [expr {[llength $fields] - 1}]"
+        }
+        lappend records [list $lineNumber $where {*}[lrange $fields 1 end]]
+    }
+    return $records
+}
+
 proc ::cli::arguments {argv waveName} {
     set usage "usage: [file tail $::argv0] SCHEDULE ?--wave FILE? ?--vdd VOLTS?"
     set positional {}

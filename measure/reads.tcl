@@ -13,33 +13,9 @@ namespace eval ::reads {
 proc ::reads::read_schedule {path} {
     variable kinds
 
-    if {![file isfile $path]} {
-        error "$path: no such schedule file"
-    }
-    set channel [open $path r]
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
-
     set reads {}
-    set lineNumber 0
-    foreach line [split $text \n] {
-        incr lineNumber
-        set line [string trim [regsub {#.*} $line ""]]
-        if {$line eq ""} {
-            continue
-        }
-        set where "$path line $lineNumber"
-        set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] ne "read"} {
-            error "$where: expected a read line, found \"$line\""
-        }
-        if {[llength $fields] != 6} {
-            error "$where: a read takes 5 fields (TIME_NS SAMPLE_NS WORD EXPECTED KIND), found [expr {[llength $fields] - 1}]"
-        }
-        lassign $fields -> time sample word expected kind
+    foreach record [cli::schedule $path read {TIME_NS SAMPLE_NS WORD EXPECTED KIND}] {
+        lassign $record lineNumber where time sample word expected kind
 
         foreach {name value} [list TIME_NS $time SAMPLE_NS $sample] {
             if {![cli::number $value]} {

@@ -8,33 +8,9 @@ namespace eval ::writes {
 # SCHEDULE
 
 proc ::writes::read_schedule {path} {
-    if {![file isfile $path]} {
-        error "$path: no such schedule file"
-    }
-    set channel [open $path r]
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
-
     set writes {}
-    set lineNumber 0
-    foreach line [split $text \n] {
-        incr lineNumber
-        set line [string trim [regsub {#.*} $line ""]]
-        if {$line eq ""} {
-            continue
-        }
-        set where "$path line $lineNumber"
-        set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] ne "write"} {
-            error "$where: expected a write line, found \"$line\""
-        }
-        if {[llength $fields] != 7} {
-            error "$where: a write takes 6 fields (CLOCK NODE POLARITY FROM_NS TO_NS LABEL), found [expr {[llength $fields] - 1}]"
-        }
-        lassign $fields -> clock node polarity from to label
+    foreach record [cli::schedule $path write {CLOCK NODE POLARITY FROM_NS TO_NS LABEL}] {
+        lassign $record lineNumber where clock node polarity from to label
         if {$polarity ni {rise fall}} {
             error "$where: polarity \"$polarity\" is not rise or fall"
         }
