@@ -139,11 +139,8 @@ for {set word 0} {$word < 16} {incr word} {
 }
 lappend lines "" "* PRESET" ".ic [join $presets]"
 
-# At the project's tolerances the select and output edges took 2.5 ns steps, and linear
-# interpolation across them moved a 20 ns delay by up to 14% against 1 ns steps. A tighter
-# truncation tolerance holds that to 3% at a sixth of the iterations of 1 ns steps.
 lappend lines "" "* ANALYSIS" \
-    ".option trtol=1 acct" \
+    ".option acct" \
     ".save v(S1_7) v(Y)" \
     ".tran 50n ${stop_ns}n" \
     ".meas tran rise_delay trig v(S1_7) val=$half rise=1 targ v(Y) val=$half rise=1" \

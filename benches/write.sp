@@ -187,9 +187,6 @@ cd15 d15 0 6f
 .ic v(xcell1_0.s)=0 v(xcell2_0.s)=0 v(xcell3_0.s)=0 v(xcell4_0.s)=0 v(xcell5_0.s)=0 v(xcell6_0.s)=0 v(xcell7_0.s)=0
 .ic v(xcell8_0.s)=0 v(xcell9_0.s)=0 v(xcell10_0.s)=0 v(xcell11_0.s)=0 v(xcell12_0.s)=0 v(xcell13_0.s)=0 v(xcell14_0.s)=0 v(xcell15_0.s)=0
 
-* The charge tolerance is 100 times below ngspice's default. With the default, most mismatch
-* samples stopped on "timestep too small" at the drivers' edges, and a 5 ns step did not cure it.
-.option chgtol=1e-16
 .tran 20n 4u
 
 .control
