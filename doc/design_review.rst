@@ -108,7 +108,7 @@ fix, and the run that covers it. No limit was eased for any of them.
        generated test WCLK that keep 500 ns of setup and hold, and the
        model must flag any A, DIN or WE change from before WCLK rises until
        the word line has closed.
-     - pending (controller and model)
+     - pending row ``lucem_bist``
    * - S2
      - The checkerboard holds only two distinct words, so a word gate wired
        to the wrong predecoder lines passes smoke and pattern.

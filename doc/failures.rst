@@ -69,10 +69,21 @@ Two changes came out of this and stay in the design:
 - Every device is 0.13 um long. At the slow corner a 0.18 um NMOS drives 2.7
   times the current of a 0.13 um one, because the threshold falls with
   length in this process, and a 0.18 um PMOS leaks 2.5 times less, so the
-  longer devices were the better design. They are kept out only because
-  they made the solver stop sooner.
+  longer devices were the better design. They were taken out because they
+  made the solver stop sooner, and they have not been tried again with the
+  step control below.
 
-The rows that need the whole memory (function_typical, checkerboard,
-read_access, read_energy, average_power and standby) stay in the pending
-list with this reason until a whole-memory run completes. The tail bench
-(358 devices) runs through at every seed.
+What let the whole memory run through was the step control, not the
+Newton tolerances. With ``chgtol=1e-16`` (a hundred times below the default)
+and ``trtol=1`` on top of the options above, the smoke sequence at tt ran its
+whole 49 us with every read right (59,000 iterations, 32 minutes of one
+core while another run shared the machine). ``chgtol=1e-16`` alone stopped
+at 5 us, and with ``reltol=1e-4`` in place of ``trtol=1`` it was about 20%
+slower. Both options are now in the configuration's ``[spice]`` options for
+every bench. The same ``chgtol`` had first been found on the write bench,
+where most mismatch samples stopped without it.
+
+The cost is the open problem. The pattern (111 us), power (71 us) and
+standby (85 us) runs are expected to take close to an hour each at these
+tolerances, so they are held to a 10-minute time-out in CI and their rows
+stay in the pending list until a cheaper way through is found.
