@@ -75,8 +75,9 @@ Two changes came out of this and stay in the design:
 
 What let the whole memory run through was the step control, not the
 Newton tolerances. With ``chgtol=1e-16`` (a hundred times below the default)
-and ``trtol=1`` on top of the options above, the smoke sequence at tt ran its
-whole 49 us with every read right (59,000 iterations, 32 minutes of one
+and ``trtol=1`` on top of the options above, the smoke sequence at tt
+(schematic, run by hand with ngspice outside CI) ran its whole 49 us with
+every read right (59,000 iterations, 32 minutes of one
 core while another run shared the machine). ``chgtol=1e-16`` alone stopped
 at 5 us, and with ``reltol=1e-4`` in place of ``trtol=1`` it was about 20%
 slower. Both options are now in the configuration's ``[spice]`` options for

@@ -11,8 +11,6 @@ proc ::cli::decimal {text} {
     scan $text %f
 }
 
-# SCHEDULE ?--wave FILE? ?--vdd VOLTS?, with the wave file and supply taken from
-# $SIGNOFF_DIR and $SIGNOFF_VDD when not given.
 # The records of a schedule file, each the line number, its place for
 # messages and the fields after the keyword.
 proc ::cli::schedule {path keyword names} {
@@ -47,6 +45,8 @@ proc ::cli::schedule {path keyword names} {
     return $records
 }
 
+# SCHEDULE ?--wave FILE? ?--vdd VOLTS?, with the wave file and supply taken from
+# $SIGNOFF_DIR and $SIGNOFF_VDD when not given.
 proc ::cli::arguments {argv waveName} {
     set usage "usage: [file tail $::argv0] SCHEDULE ?--wave FILE? ?--vdd VOLTS?"
     set positional {}
