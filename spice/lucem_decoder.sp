@@ -32,11 +32,13 @@ xpbp2 pbn2 PB2 VDD VSS lucem_inv
 xpbp3 pbn3 PB3 VDD VSS lucem_inv
 
 * WRITE STROBE
+* Keep the buffered copies off the names wclk and we, which SPICE would join to the pins
+* because it ignores case
 xinvclk WCLK wclkn VDD VSS lucem_inv
-xbufclk wclkn wclk VDD VSS lucem_inv
+xbufclk wclkn write_clock VDD VSS lucem_inv
 xinvwe WE wen VDD VSS lucem_inv
-xbufwe wen we VDD VSS lucem_inv
-xstrobe wclk we strobe_n VDD VSS lucem_nand2
+xbufwe wen write_enable VDD VSS lucem_inv
+xstrobe write_clock write_enable strobe_n VDD VSS lucem_nand2
 xbufstrobe strobe_n strobe VDD VSS lucem_inv_x4
 
 * WORD GATES

@@ -5,19 +5,21 @@
 + S2_0 S2_1 S2_2 S2_3 S2B_0 S2B_1 S2B_2 S2B_3 S3_0 S3_1 S3B_0 S3B_1 S4 S4B VDD VSS
 
 * READ ENABLE BUFFER
+* SPICE names ignore case, so a net called re is the RE pin itself. Keep the buffered enable
+* under another name, or the buffer closes a loop that holds the pin against its driver.
 xinvre RE ren VDD VSS lucem_inv
-xbufre ren re VDD VSS lucem_inv_x4
+xbufre ren read_enable VDD VSS lucem_inv_x4
 
 * LEVEL 1 ENABLES
 * mux k opens on RE, pb(k div 2) and a1 = k mod 2
-xen1_0 re PB0 ADDRN1 enb1_0 VDD VSS lucem_nand3
-xen1_1 re PB0 ADDR1 enb1_1 VDD VSS lucem_nand3
-xen1_2 re PB1 ADDRN1 enb1_2 VDD VSS lucem_nand3
-xen1_3 re PB1 ADDR1 enb1_3 VDD VSS lucem_nand3
-xen1_4 re PB2 ADDRN1 enb1_4 VDD VSS lucem_nand3
-xen1_5 re PB2 ADDR1 enb1_5 VDD VSS lucem_nand3
-xen1_6 re PB3 ADDRN1 enb1_6 VDD VSS lucem_nand3
-xen1_7 re PB3 ADDR1 enb1_7 VDD VSS lucem_nand3
+xen1_0 read_enable PB0 ADDRN1 enb1_0 VDD VSS lucem_nand3
+xen1_1 read_enable PB0 ADDR1 enb1_1 VDD VSS lucem_nand3
+xen1_2 read_enable PB1 ADDRN1 enb1_2 VDD VSS lucem_nand3
+xen1_3 read_enable PB1 ADDR1 enb1_3 VDD VSS lucem_nand3
+xen1_4 read_enable PB2 ADDRN1 enb1_4 VDD VSS lucem_nand3
+xen1_5 read_enable PB2 ADDR1 enb1_5 VDD VSS lucem_nand3
+xen1_6 read_enable PB3 ADDRN1 enb1_6 VDD VSS lucem_nand3
+xen1_7 read_enable PB3 ADDR1 enb1_7 VDD VSS lucem_nand3
 xeni1_0 enb1_0 en1_0 VDD VSS lucem_inv
 xeni1_1 enb1_1 en1_1 VDD VSS lucem_inv
 xeni1_2 enb1_2 en1_2 VDD VSS lucem_inv
@@ -28,16 +30,16 @@ xeni1_6 enb1_6 en1_6 VDD VSS lucem_inv
 xeni1_7 enb1_7 en1_7 VDD VSS lucem_inv
 
 * LEVEL 2 AND 3 ENABLES
-xen2_0 re PB0 enb2_0 VDD VSS lucem_nand2
-xen2_1 re PB1 enb2_1 VDD VSS lucem_nand2
-xen2_2 re PB2 enb2_2 VDD VSS lucem_nand2
-xen2_3 re PB3 enb2_3 VDD VSS lucem_nand2
+xen2_0 read_enable PB0 enb2_0 VDD VSS lucem_nand2
+xen2_1 read_enable PB1 enb2_1 VDD VSS lucem_nand2
+xen2_2 read_enable PB2 enb2_2 VDD VSS lucem_nand2
+xen2_3 read_enable PB3 enb2_3 VDD VSS lucem_nand2
 xeni2_0 enb2_0 en2_0 VDD VSS lucem_inv
 xeni2_1 enb2_1 en2_1 VDD VSS lucem_inv
 xeni2_2 enb2_2 en2_2 VDD VSS lucem_inv
 xeni2_3 enb2_3 en2_3 VDD VSS lucem_inv
-xen3_0 re ADDRN3 enb3_0 VDD VSS lucem_nand2
-xen3_1 re ADDR3 enb3_1 VDD VSS lucem_nand2
+xen3_0 read_enable ADDRN3 enb3_0 VDD VSS lucem_nand2
+xen3_1 read_enable ADDR3 enb3_1 VDD VSS lucem_nand2
 xeni3_0 enb3_0 en3_0 VDD VSS lucem_inv
 xeni3_1 enb3_1 en3_1 VDD VSS lucem_inv
 
@@ -56,7 +58,7 @@ xlat2_2 ADDR1 en2_2 enb2_2 q2_2 qb2_2 VDD VSS lucem_latch
 xlat2_3 ADDR1 en2_3 enb2_3 q2_3 qb2_3 VDD VSS lucem_latch
 xlat3_0 ADDR2 en3_0 enb3_0 q3_0 qb3_0 VDD VSS lucem_latch
 xlat3_1 ADDR2 en3_1 enb3_1 q3_1 qb3_1 VDD VSS lucem_latch
-xlat4 ADDR3 re ren q4 qb4 VDD VSS lucem_latch
+xlat4 ADDR3 read_enable ren q4 qb4 VDD VSS lucem_latch
 
 * SELECT-LINE DRIVERS
 xdrv1_0 qb1_0 S1_0 VDD VSS lucem_inv_x4

@@ -56,7 +56,7 @@ C {lab_pin.sym} 380 60 0 0 {name=gMNB lab=QB}
 C {lab_pin.sym} 420 30 0 1 {name=tMNB lab=QF}
 C {lab_pin.sym} 420 60 0 1 {name=bMNB lab=VSS}
 C {lab_pin.sym} 420 90 0 1 {name=sMNB lab=VSS}
-T {feedback gate, open while EN is high} 560 -300 0 0 0.2 0.2 {}
+T {feedback gate, on while EN is low} 560 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=MPK l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
