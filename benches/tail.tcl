@@ -34,8 +34,7 @@ if {![string is double -strict $vdd] || $vdd <= 0} {
     fail "SIGNOFF_VDD \"$vdd\" is not a positive voltage"
 }
 set netlist [file normalize $env(SIGNOFF_NETLIST)]
-set column [file join $root spice lucem_column.sp]
-foreach path [list $env(SIGNOFF_HEADER) $netlist $column] {
+foreach path [list $env(SIGNOFF_HEADER) $netlist] {
     if {![file readable $path]} {
         fail "can't read $path"
     }
@@ -78,7 +77,6 @@ set lines [list \
     "* LUCEM tail: level-1 select edge to column output, words 14 and 15" \
     ".include tail_header.spice" \
     ".include $netlist" \
-    ".include $column" \
     "" \
     "* SUPPLIES" \
     "vdd VDD 0 $vdd" \
