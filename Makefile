@@ -5,10 +5,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lucem_bit lucem_mux2 lucem_latch lucem_inv lucem_inv_x4 lucem_nand2 lucem_nand3 lucem_nor2
 SEQUENCES := smoke pattern standby power
 CONFIG := signoff/lucem.toml
+CONFIGS := lucem lucem_column
 CORNER ?= tt
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-STIMULI := $(SEQUENCES:%=build/benches/%.stim)
+STIMULI := $(SEQUENCES:%=build/benches/%.sequence)
 
 .PHONY: all netlists stimuli test signoff check sim clean
 
@@ -25,7 +26,7 @@ build/xschem/%.spice: xschem/%.sch
 
 stimuli: $(STIMULI)
 
-build/benches/%.stim: benches/%.tcl benches/sequence.tcl
+build/benches/%.sequence: benches/%.tcl benches/sequence.tcl
 	@mkdir -p $(@D)
 	tclsh $< build/benches/$*
 
@@ -35,15 +36,18 @@ test:
 signoff: all
 	signoff run $(CONFIG)
 
-# the README's test command: unit tests, then the whole sign-off, then what stays open
+# the README's test command: unit tests, then both sign-offs side by side, then what stays open
 check: all
 	tclsh tests/run.tcl
-	signoff run $(CONFIG) | tee build/signoff.log
+	@for config in $(CONFIGS); do signoff run signoff/$$config.toml > build/$$config.signoff.log 2>&1 & done; wait
+	@for config in $(CONFIGS); do echo "SIGNOFF RUN signoff/$$config.toml"; cat build/$$config.signoff.log; done
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
+	@for config in $(CONFIGS); do echo "$$config: $$(tail -n 1 build/$$config.signoff.log)"; done
+	@for config in $(CONFIGS); do tail -n 1 build/$$config.signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; done
 
 # one bench at one corner while designing: make sim BENCH=smoke CORNER=tt
+# (the tail bench: make sim CONFIG=signoff/lucem_column.toml BENCH=tail CORNER=slow)
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 

@@ -1,6 +1,7 @@
 # Pattern sequence: the checkerboard and its inverse in all 16 words, each
-# read back in a pass that includes the reads that must flip a held
-# level-1 select (0 to 5 after 4, and 0 to 13 after 12).
+# read back in a pass that flips a held level-1 select both ways. The step
+# to 0 or 1 keeps a0 in the latch of mux 2 (words 4, 5) or mux 6 (words 12,
+# 13), so the read after it must flip that select.
 
 source [file join [file dirname [info script]] sequence.tcl]
 
@@ -15,6 +16,7 @@ proc checkerboard {word inverse} {
 }
 
 proc read_pass {inverse} {
+    # first read on RE alone, address held from the write of word 15
     foreach word {15 4 0} {
         sequence::read $word [checkerboard $word $inverse] prep
     }
@@ -22,12 +24,16 @@ proc read_pass {inverse} {
     for {set word 0} {$word < 16} {incr word} {
         sequence::read $word [checkerboard $word $inverse] timed
     }
-    sequence::read 12 [checkerboard 12 $inverse] timed
-    sequence::read 0 [checkerboard 0 $inverse] timed
-    sequence::read 13 [checkerboard 13 $inverse] flip
+    foreach {first second flip} {12 0 13 5 1 4 13 9 12} {
+        sequence::read $first [checkerboard $first $inverse] timed
+        sequence::read $second [checkerboard $second $inverse] timed
+        sequence::read $flip [checkerboard $flip $inverse] flip
+    }
+    sequence::park
 }
 
 sequence::start
+sequence::preset [lrepeat 16 0x0000] 0x0000
 sequence::idle 1000
 
 foreach inverse {0 1} {
@@ -35,7 +41,7 @@ foreach inverse {0 1} {
         sequence::write $word [checkerboard $word $inverse]
     }
     read_pass $inverse
-    sequence::park
 }
+sequence::idle 1000
 
 sequence::save [lindex $argv 0]

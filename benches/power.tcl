@@ -1,6 +1,6 @@
-# Power sequence: random contents and 16 reads of random addresses at the
-# 2 us cycle, from a fixed seed, then a quiet stretch for the standby
-# share of the same interval.
+# Power sequence: random contents set by .ic and eight reads of random
+# addresses at the 2 us cycle, from a fixed seed, then a quiet stretch for
+# the standby share of the same interval.
 
 source [file join [file dirname [info script]] sequence.tcl]
 
@@ -12,22 +12,23 @@ proc random16 {} {
     return [expr {$state & 0xFFFF}]
 }
 
-sequence::start
-sequence::idle 1000
-
+set contents {}
 for {set word 0} {$word < 16} {incr word} {
-    set contents($word) [random16]
-    sequence::write $word $contents($word)
+    lappend contents [random16]
 }
+
+sequence::start
+sequence::preset $contents [expr {[random16] & 0x7FFF}]
+sequence::idle 1000
 
 set sequence::read_ns 2000.0
 set first $sequence::now
-for {set index 0} {$index < 16} {incr index} {
+for {set index 0} {$index < 8} {incr index} {
     set word [expr {[random16] % 16}]
-    sequence::read $word $contents($word) timed
+    sequence::read $word [lindex $contents $word] timed
 }
 sequence::mark reads $first $sequence::now
 sequence::park
-sequence::window quiet 4000 2000
+sequence::window quiet 2000 2000
 
 sequence::save [lindex $argv 0]

@@ -1,6 +1,3 @@
-# Pin sequences for the LUCEM macro benches: PWL sources behind two kit
-# inverters, and the read schedule that measure/reads.tcl judges.
-
 namespace eval sequence {
     variable edge_ns 20.0
     variable write_ns 2000.0
@@ -12,6 +9,8 @@ namespace eval sequence {
     variable now 0.0
     variable reads {}
     variable marks {}
+    variable quiet {}
+    variable presets {}
 }
 
 proc sequence::start {} {
@@ -20,6 +19,9 @@ proc sequence::start {} {
     variable points
     variable now
     variable reads
+    variable marks
+    variable quiet
+    variable presets
 
     set pins {}
     foreach name {A0 A1 A2 A3} { lappend pins $name }
@@ -34,6 +36,8 @@ proc sequence::start {} {
     set now 0.0
     set reads {}
     set marks {}
+    set quiet [list 0.0]
+    set presets {}
 }
 
 # Moves one pin at time t with the bench's edge; no point where it holds.
@@ -59,9 +63,53 @@ proc sequence::data {word t} {
     }
 }
 
+# DIN levels from time 0, before any edge
+proc sequence::initial_data {word} {
+    variable level
+    variable points
+    variable now
+
+    if {$now != 0} {
+        error "initial data must be set at time 0"
+    }
+    for {set bit 0} {$bit < 16} {incr bit} {
+        set level(DIN$bit) [expr {($word >> $bit) & 1}]
+        set points(DIN$bit) [list 0 $level(DIN$bit)]
+    }
+}
+
 proc sequence::idle {ns} {
     variable now
     set now [expr {$now + $ns}]
+    rest
+}
+
+# A cycle boundary: every pin has held since its last edge and WCLK is low,
+# so the storage and select-latch voltages carry the whole state.
+proc sequence::rest {} {
+    variable now
+    variable quiet
+    variable level
+
+    if {$level(WCLK)} {
+        error "WCLK is high at [format_ns $now], which is no quiet moment"
+    }
+    if {[lindex $quiet end] != $now} {
+        lappend quiet $now
+    }
+}
+
+# Storage and select-latch state set by .ic at a quiet moment: 16 words, and
+# the 15 held selects as bits q1_0..q1_7, q2_0..q2_3, q3_0, q3_1, q4.
+proc sequence::preset {words selects} {
+    variable now
+    variable presets
+
+    if {[llength $words] != 16} {
+        error "a preset needs 16 words, got [llength $words]"
+    }
+    rest
+    lappend presets [list $now $words $selects]
 }
 
 # WE, A and DIN move at the cycle start with WCLK low; WCLK is high from
@@ -77,6 +125,7 @@ proc sequence::write {word value} {
     drive WCLK 1 [expr {$now + 0.25 * $write_ns}]
     drive WCLK 0 [expr {$now + 0.75 * $write_ns}]
     set now [expr {$now + $write_ns}]
+    rest
 }
 
 # Holding DIN at a value during a read lets a bench set the write drivers
@@ -92,6 +141,7 @@ proc sequence::read {word expected kind} {
     drive RE 1 $now
     lappend reads [list $now [expr {$now + $read_ns - $sample_margin_ns}] $word $expected $kind]
     set now [expr {$now + $read_ns}]
+    rest
 }
 
 proc sequence::park {} {
@@ -112,38 +162,42 @@ proc sequence::window {name settle_ns duration_ns} {
     set from [expr {$now + $settle_ns}]
     set now [expr {$from + $duration_ns}]
     mark $name $from $now
+    rest
 }
 
 proc sequence::format_ns {value} {
     return [format %.1fn $value]
 }
 
-# PWL sources, the kit driver chain and the stop time
-proc sequence::stimulus {} {
+# Pin points, quiet moments, presets and marks, read by measure/segments.tcl
+proc sequence::text {} {
     variable pins
     variable points
+    variable quiet
+    variable presets
+    variable marks
     variable now
 
     set lines {}
     foreach pin $pins {
-        set name [string tolower $pin]
         set pairs {}
         foreach {t value} $points($pin) {
-            lappend pairs "[format_ns $t] [expr {$value ? {{vdd}} : 0}]"
+            lappend pairs [format %.1f $t] $value
         }
-        lappend lines "vsource_$name source_$name 0 pwl([join $pairs { }])"
-        lappend lines "xdrive1_$name drive_$name source_$name vdrive 0 sg13g2_inv_1"
-        lappend lines "xdrive2_$name $name drive_$name vdrive 0 sg13g2_inv_2"
+        lappend lines "pin $pin [join $pairs { }]"
     }
-    variable marks
+    foreach t $quiet {
+        lappend lines [format "quiet %.1f" $t]
+    }
+    foreach entry $presets {
+        lassign $entry t words selects
+        set hex [lmap word $words {format 0x%04X $word}]
+        lappend lines [format "preset %.1f %s 0x%04X" $t [join $hex { }] $selects]
+    }
     foreach {name from to} $marks {
-        set window "from=[format_ns $from] to=[format_ns $to]"
-        lappend lines ".meas tran ${name}_charge integ i(vdd) $window"
-        lappend lines ".meas tran ${name}_current avg i(vdd) $window"
-        lappend lines ".meas tran ${name}_supply avg v(vdd) $window"
-        lappend lines ".meas tran ${name}_span param='[format %.4e [expr {($to - $from) * 1e-9}]]'"
+        lappend lines [format "mark %s %.1f %.1f" $name $from $to]
     }
-    lappend lines ".param tstop=[format_ns $now]"
+    lappend lines [format "end %.1f" $now]
     return [join $lines \n]
 }
 
@@ -160,10 +214,9 @@ proc sequence::schedule {} {
 
 proc sequence::save {stem} {
     file mkdir [file dirname $stem]
-    set header "* Generated by benches/[file tail $stem].tcl through benches/sequence.tcl"
-    set out [open $stem.stim w]
-    puts $out $header
-    puts $out [stimulus]
+    set out [open $stem.sequence w]
+    puts $out "# Generated by benches/[file tail $stem].tcl through benches/sequence.tcl"
+    puts $out [text]
     close $out
 
     set out [open $stem.reads w]

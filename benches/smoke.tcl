@@ -1,27 +1,24 @@
-# Smoke sequence: a distinct value in every word, so a wrong word gate
-# shows, then every word read after an address neighbour (Gray order).
+# Smoke sequence: four words written over a preset that none of them
+# matches, then read back. The first read opens on RE alone, with the
+# address held from the last write.
 
 source [file join [file dirname [info script]] sequence.tcl]
 
-proc value_of {word} {
-    switch -- $word {
-        6 { return 0xA5A5 }
-        9 { return 0x5A5A }
-        default { return [expr {$word * 0x1111}] }
-    }
-}
+set values {0 0x0000 15 0xFFFF 6 0xA5A5 9 0x5A5A}
 
 sequence::start
+sequence::preset [lrepeat 16 0x3C3C] 0x0000
 sequence::idle 1000
 
-for {set word 0} {$word < 16} {incr word} {
-    sequence::write $word [value_of $word]
+foreach {word value} $values {
+    sequence::write $word $value
 }
 
-sequence::read 15 [value_of 15] prep
-foreach word {0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8} {
-    sequence::read $word [value_of $word] timed
+sequence::read 9 0x5A5A prep
+foreach {word value} $values {
+    sequence::read $word $value timed
 }
 sequence::park
+sequence::idle 1000
 
 sequence::save [lindex $argv 0]

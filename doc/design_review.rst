@@ -4,8 +4,10 @@ LUCEM plan review
 The plan was reviewed before any circuit work, with only the specification
 and the plan to hand. Concrete cases were worked through it, and only faults
 that a case could show were kept. A second reading of the plan added two
-cases (S1 and S2). The table keeps each failing case, how serious it is, the
-fix, and the run that covers it. No limit was eased for any of them.
+cases (S1 and S2). A reading of the first cut with runs on its netlists
+added F1 to F6, and a reading of the segmented whole-memory benches added
+G1 to G4. The table keeps each failing case, how serious it is, the fix,
+and the run that covers it. No limit was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -65,9 +67,9 @@ fix, and the run that covers it. No limit was eased for any of them.
    * - R7
      - Standby was taken in a benign state that depended on latch races.
      - moderate
-     - A bench of its own with two states set by writes (all 0x0000 against
-       DIN 0xFFFF, and the checkerboard with alternating held selects). It
-       prints the larger.
+     - A bench of its own with two states (all 0x0000 against DIN 0xFFFF,
+       and the checkerboard with alternating held selects), set by ``.ic``
+       since F2. It prints the larger.
      - standby bench
    * - R8
      - The first read started from an undefined DOUT, and one failed
@@ -91,8 +93,8 @@ fix, and the run that covers it. No limit was eased for any of them.
      - Widening the tree alone cannot reach the path sigma.
      - moderate
      - No minimum-width device on the read path, the cell's output inverter
-       at twice the minimum area. Lengths are all 0.13 um (see
-       ``doc/failures.rst``).
+       at twice the minimum area. Lengths are all 0.13 um for now and are to
+       be chosen again (F4).
      - tail bench, standby bench
    * - R12
      - CI was aimed at 35 minutes instead of 30.
@@ -113,6 +115,81 @@ fix, and the run that covers it. No limit was eased for any of them.
      - The checkerboard holds only two distinct words, so a word gate wired
        to the wrong predecoder lines passes smoke and pattern.
      - serious
-     - Smoke writes a distinct value to each of the 16 words and reads all
-       16 back. The pattern keeps the checkerboard.
-     - smoke bench, and the planted fault ``word_gate_swap``
+     - Smoke writes four distinct values (words 0, 15, 6 and 9) over a preset
+       that matches none of them. The pattern starts from a preset that
+       matches neither checkerboard value, so a word line that never opens
+       shows there too.
+     - smoke bench, and the planted fault ``word_gate_swap`` (word 6's gate
+       on word 9's lines)
+   * - F1
+     - Whole-memory runs stop in a NaN from the kit's junction model that
+       ngspice never recovers from, and no step setting is safe over a long
+       run.
+     - serious
+     - Whole-memory benches run in segments cut at quiet moments, carry the
+       271 state voltages by ``.ic``, and retry only the cycle that stopped
+       with the next of seven settings.
+     - every whole-memory bench finishing at its corners, with the cycles
+       that needed each setting printed
+   * - F2
+     - Standby and power made their states by 32 and 16 writes.
+     - moderate
+     - States from ``.ic``, then a quiet transient (standby) or eight reads
+       (power).
+     - standby and power benches
+   * - F3
+     - The planted fault reran a 49 us smoke of half an hour.
+     - moderate
+     - Smoke writes and reads back four words (15 us).
+     - the fault's run in CI
+   * - F4
+     - Every device was made 0.13 um long because the solver seemed to stop
+       later with it, which it does not reliably.
+     - moderate
+     - Not mended yet. Each length is to be chosen again with its reason,
+       against standby at fast and the tail at slow.
+     - pending row ``device_lengths``
+   * - F5
+     - The tail bench included the column's schematic itself, so it would
+       still time the schematic once the column is drawn.
+     - moderate
+     - The tail rows stand in the column's own configuration, and the bench
+       takes the column from the sign-off netlist alone.
+     - ``signoff/lucem_column.toml``, tail bench
+   * - F6
+     - At slow the first read after the writes, opening on RE alone, never
+       reached DOUT.
+     - serious
+     - The buffered read enable was named ``re``, which SPICE joins to the
+       RE pin, so the buffer latched the pin. Renamed, with the same slip in
+       the decoder's WCLK and WE buffers.
+     - pattern and smoke, each with a read that opens on RE alone
+   * - G1
+     - A retried segment's "timestep too small" voids the run, while sending
+       every log to a file would hide a real error.
+     - serious
+     - Each attempt has its own log. A completed attempt's log goes to the
+       bench's output, and a stopped one may hold no error but the stop.
+     - ``tests/segments.test.tcl``: a stop followed by a pass, an accepted
+       attempt with an error line
+   * - G2
+     - Whole segments restarted with three settings can never pass a later
+       edge that only the first setting passes.
+     - serious
+     - The state is saved at every quiet moment, only the cycle that
+       stopped is retried, and the first setting takes over after it.
+     - ``tests/segments.test.tcl``, and ``cycles_*`` printed by every
+       whole-memory bench
+   * - G3
+     - Two chains in one command use two cores where signoff counts one,
+       and the slow pattern is about twice the first estimate.
+     - moderate
+     - One chain a command, with ``minutes`` set from a run under full CI
+       load.
+     - CI time in the README
+   * - G4
+     - The flip reads forced only the rising level-1 select.
+     - moderate
+     - Each pass adds 5, 1, 4 and 13, 9, 12, and the access of every flip
+       read is printed (four a pass).
+     - pattern bench, ``flip1_access_ns`` to ``flip8_access_ns``

@@ -15,15 +15,20 @@ Whole-memory transient stops with "timestep too small"
 ------------------------------------------------------
 
 The whole memory (about 4,700 PSP devices) stops in ngspice 45 with
-``Timestep too small ... trouble with node`` between 2.5 and 9 us into the
-smoke sequence, a few ns after a pin edge, at every corner tried (tt, ss
-at 0.55 V and 0 C, ff at 0.70 V and 70 C) and at 1.2 V. The node named is
-nearly always the first free node of the netlist (a bench driver or an
-address input), and the run fails in the same way with the step cut to
-1e-20 s, so we take it that the Newton solution turns to NaN rather than
-that the step is too long.
+``Timestep too small ... trouble with node`` a few ns after some pin edge,
+at every corner. After the stop every device reads NaN, and the step falls
+to 1e-20 s without recovering. The NaN starts in the kit's junction model.
+With floating-point traps on, the first invalid operation is the square
+root of JUNCAP2's SRH term at a strongly forward-biased Newton iterate, and
+zeroing that term in a private copy of the model card let a cycle through
+that stops every time with the kit's card. We sign off with the kit's card
+as it is, so the stop is worked round in the benches, never in the models.
 
-What was run, each on the first 5 to 20 us of the smoke sequence:
+The stop is tied to the local event and the step setting, not to how long
+the run has gone. Restarted from the storage state just before it, a run
+stops at the same edge again, and another setting passes that edge but may
+stop at a later one. What was run on the first cut, each by hand with
+ngspice outside CI on the schematic:
 
 .. list-table::
    :header-rows: 1
@@ -31,60 +36,79 @@ What was run, each on the first 5 to 20 us of the smoke sequence:
 
    * - Change
      - Result
-   * - KLU or Sparse, ``method=gear`` or trapezoidal, ``maxord=1``
-     - stops
-   * - ``reltol`` from 1e-4 to 1e-2, ``abstol`` up to 1e-6, ``vntol`` up
-       to 1e-3, ``trtol`` 1 to 20, ``itl4=100``, ``chgtol``, ``gmin``
-     - stops
+   * - KLU or Sparse, ``method=gear`` or trapezoidal, ``maxord=1``,
+       ``reltol``, ``abstol``, ``vntol``, ``itl4``, ``gmin``, pivot options
+     - stops between 3 and 10 us of the smoke sequence
    * - ``rshunt`` 1e11 or 1e12, ``cshunt`` 1e-17 to 1e-15
-     - stops later or at once; ``rshunt=1e12`` cut the iterations of the
-       first 5 us from 3,672 to 977
-   * - ``.ic`` on every storage node, ``uic``
-     - stops (``uic`` at 13 ns)
-   * - Pins driven straight from PWL sources, without the kit inverters
+     - stops later or at once; ``rshunt=1e12`` stays because it cut the
+       iterations of the first 5 us from 3,672 to 977
+   * - Pins straight from PWL sources, pin edges of 7.3 to 25 ns, skewed
+       data edges
      - stops
-   * - Pin edges of 7.3, 20 and 25 ns, data edges skewed 1 ns a bit
-     - stops
-   * - Decoder alone, one column of the memory, the 256-cell array with
-       ideal word and data lines, the memory with ideal data lines
-     - runs through
-   * - Cells without their feedback devices
-     - runs through (not a latch, only a probe)
-   * - The memory with the strong write driver (``lucem_inv_x4``) on each
-       data line, with the cells' clocked-inverter feedback, or with a gate
-       feedback
-     - stops
-   * - 16 write drivers and 256 cells with ideal word lines: ``lucem_inv``
-       as the driver runs through 16 us, ``lucem_inv_x4`` stops at 5 us
-     - the write driver is now two ``lucem_inv``
-   * - Every length 0.13 um in place of 0.15 or 0.18 um
-     - runs 9 us where 0.15 um stops at 5 us; still stops
+   * - ``chgtol=1e-16 trtol=1``
+     - ran the old 49 us smoke through at tt (59,011 iterations), but
+       stopped the pattern at slow at 29.5 us and another run at ss 0.70 V
+       0 C at 46 us
+   * - Default tolerances with a 5 ns maximum step
+     - passed the edge that stops the default, then stopped the smoke at
+       13.5 us and the pattern at slow at 72.5 us
 
-Two changes came out of this and stay in the design:
+No setting is safe over a long run, so the whole-memory benches are now
+commands that run their pin sequence in segments (``benches/wholememory.tcl``
+through ``measure/segments.tcl``). A sequence is cut at quiet moments, the
+ends of write and read cycles, where every pin has held its level and WCLK
+is low, so the 256 storage nodes and 15 select-latch nodes carry the whole
+state. The first process runs on to the end with default tolerances and a
+step bounded to 5 ns for 100 ns after each pin edge (by breakpoints of a
+source that drives nothing). Where it stops, the cycle that stopped is run
+again alone from the voltages saved at its start, set by ``.ic``, with the
+next setting in turn (a 3 ns bound, Sparse, a 2 ns step, ``chgtol=1e-16
+trtol=1``, a 1 ns and a 0.5 ns step), and the first setting takes over
+after it. A cycle that stops on every setting fails the bench.
 
+The bound near edges was chosen on the four-word smoke sequence, run by hand
+with ngspice outside CI (schematic). With 5 ns for 100 ns after each edge
+it ran the 15 us through in 7,267 iterations at tt and 7,721 at slow, where
+a 300 ns window took 13,411 at tt. A 10 ns bound stopped at 5.0 us at tt,
+and default tolerances with no bound stopped at 2.5 us at tt and 1.6 us at
+slow. A 5 ns bound over the whole run had cost about 690 iterations a
+microsecond at tt on the first cut.
+
+Two earlier claims of this note were wrong and are withdrawn:
+
+- Every device was made 0.13 um long because the solver seemed to stop
+  later with it. The stop moves with any numerical change (a fresh build of
+  the same model moved it from 5.5 to 9.0 us), so length is no lever
+  against it. The lengths are still 0.13 um and are to be chosen again as a
+  design choice, which stands in the pending list.
 - The cell's and the select latch's feedback is an inverter and a
-  transmission gate, so no node is left between two off devices. It has the
-  same 10 devices and the same timing role as the clocked inverter of the
-  plan.
-- Every device is 0.13 um long. At the slow corner a 0.18 um NMOS drives 2.7
-  times the current of a 0.13 um one, because the threshold falls with
-  length in this process, and a 0.18 um PMOS leaks 2.5 times less, so the
-  longer devices were the better design. They were taken out because they
-  made the solver stop sooner, and they have not been tried again with the
-  step control below.
+  transmission gate, chosen while hunting the stop. It has the same 10
+  devices and the same timing role as the clocked inverter of the plan,
+  and it stays.
 
-What let the whole memory run through was the step control, not the
-Newton tolerances. With ``chgtol=1e-16`` (a hundred times below the default)
-and ``trtol=1`` on top of the options above, the smoke sequence at tt
-(schematic, run by hand with ngspice outside CI) ran its whole 49 us with
-every read right (59,000 iterations, 32 minutes of one
-core while another run shared the machine). ``chgtol=1e-16`` alone stopped
-at 5 us, and with ``reltol=1e-4`` in place of ``trtol=1`` it was about 20%
-slower. Both options are now in the configuration's ``[spice]`` options for
-every bench. The same ``chgtol`` had first been found on the write bench,
-where most mismatch samples stopped without it.
+Buffered read enable joined to the RE pin
+-----------------------------------------
 
-The cost is the open problem. The pattern (111 us), power (71 us) and
-standby (85 us) runs are expected to take close to an hour each at these
-tolerances, so they are held to a 10-minute time-out in CI and their rows
-stay in the pending list until a cheaper way through is found.
+At the slow corner the first read of the pattern, word 15 with only RE
+rising, kept showing an even word for its whole window. SPICE ignores case,
+so the buffered read enable in ``lucem_select``, named ``re``, was the RE
+pin itself, and the enable buffer closed a loop of two inverters on the
+pin. At slow its NMOS held the pin between 0.17 and 0.34 V against the
+bench's kit driver, so no select latch opened until the loop let go about
+1.1 us after the edge. At tt the driver won, and the loop only delayed the
+pin edge by about 6 ns. The decoder's buffered WCLK and WE had the same
+fault, overpowered by the driver. The three nets are now ``read_enable``,
+``write_clock`` and ``write_enable``. With whole-memory decks run by hand
+in ngspice outside CI (schematic), the same read is now right with 101.5 ns
+of access at slow, 13.3 ns at tt and 3.2 ns at fast. The pattern and the
+smoke keep a read that opens on RE alone at every corner.
+
+Whole-memory states made by writing
+-----------------------------------
+
+Standby and power made their stored states by 32 and 16 writes, and the
+smoke wrote and read all 16 words, so the three benches ran 85, 71 and
+49 us of pin events. The states now come from ``.ic`` on the storage and
+select-latch nodes, and the smoke writes and reads back four words, as its
+row says. A write cycle is still what the write, smoke and pattern benches
+measure.
