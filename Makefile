@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lucem_bit lucem_mux2 lucem_latch lucem_inv lucem_inv_x4 lucem_nand2 lucem_nand3 lucem_nor2
-SEQUENCES := smoke pattern standby power
+SEQUENCES := smoke pattern_checkerboard pattern_inverse standby power
 CONFIG := signoff/lucem.toml
 CONFIGS := lucem lucem_column
 CORNER ?= tt
@@ -29,6 +29,10 @@ stimuli: $(STIMULI)
 build/benches/%.sequence: benches/%.tcl benches/sequence.tcl
 	@mkdir -p $(@D)
 	tclsh $< build/benches/$*
+
+build/benches/pattern_%.sequence: benches/pattern.tcl benches/sequence.tcl
+	@mkdir -p $(@D)
+	tclsh $< build/benches/pattern_$* $*
 
 test:
 	tclsh tests/run.tcl

@@ -1,6 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root measure lognormal.tcl]
 source [file join $root measure header.tcl]
+source [file join $root measure ngspice.tcl]
 
 proc fail {message} {
     puts stderr "tail: $message"
@@ -50,15 +51,9 @@ if {![file isdirectory $folder]} {
 cd $folder
 
 # NGSPICE START-UP
-set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-if {![file readable $init]} {
-    fail "can't read the kit's ngspice start-up file $init"
+if {[catch {ngspice::start_up $env(PDK_ROOT)} message]} {
+    fail $message
 }
-file copy -force $init .spiceinit
-set handle [open .spiceinit a]
-puts $handle "set num_threads=1"
-close $handle
-set env(PDK) ihp-sg13g2
 
 # TIMING
 set rise_ns 50

@@ -1,31 +1,104 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root measure segments.tcl]
 source [file join $root measure reads.tcl]
+source [file join $root measure ngspice.tcl]
 
 proc fail {message} {
     puts stderr "wholememory: $message"
     exit 1
 }
 
-# Step settings in the order they are tried on a cycle that stopped. chgtol
-# and trtol are set by each, because the configuration's own options are
-# tighter than the first setting needs.
+proc Copy {path channel} {
+    if {[file readable $path]} {
+        set handle [open $path]
+        fcopy $handle $channel
+        close $handle
+    }
+}
+
+# The pattern's two passes, each a command of its own in a folder of its
+# own, at once; their ngspice output is copied to this one's, and their
+# figures are joined.
+proc RunPasses {} {
+    global env root passes
+    set folder $env(SIGNOFF_DIR)
+    set script [file join $root benches wholememory.tcl]
+    set channels {}
+    foreach pass $passes {
+        set directory [file join $folder $pass]
+        file mkdir $directory
+        set env(SIGNOFF_DIR) $directory
+        lappend channels $pass [open |[list tclsh $script pattern_$pass [file join $directory figures.txt] \
+            > [file join $directory out.txt] 2> [file join $directory err.txt]] w]
+    }
+    set env(SIGNOFF_DIR) $folder
+    set failed {}
+    dict for {pass channel} $channels {
+        if {[catch {close $channel}]} {
+            lappend failed $pass
+        }
+    }
+    set figures {}
+    foreach pass $passes {
+        set directory [file join $folder $pass]
+        Copy [file join $directory out.txt] stdout
+        Copy [file join $directory err.txt] stderr
+        if {$pass ni $failed} {
+            if {[catch {segments::read_figures [file join $directory figures.txt]} read]} {
+                fail $read
+            }
+            lappend figures $read
+            foreach {name value} $read {
+                if {$name in {errors access_ns iterations}} {
+                    puts "${pass}_$name = [Plain $value]"
+                }
+            }
+        }
+    }
+    if {[llength $failed] > 0} {
+        fail "the pattern's [join $failed { and }] pass failed"
+    }
+    if {[catch {segments::combine_figures $figures} combined]} {
+        fail $combined
+    }
+    dict for {name value} $combined {
+        puts "$name = [Plain $value]"
+    }
+}
+
+# A whole number without its decimal point
+proc Plain {value} {
+    if {$value == entier($value)} {
+        return [expr {entier($value)}]
+    }
+    return $value
+}
+
+# Step settings in the order they are tried on a cycle that stopped. Each
+# sets chgtol and trtol over the configuration's own. trtol stays at 1: at
+# the default of 7 a long step at a write edge at fast was accepted with
+# every held cell of a column flipped (doc/failures.rst).
 set settings {
-    {name edge5 options "klu chgtol=1e-14 trtol=7" edge 5}
-    {name edge3 options "klu chgtol=1e-14 trtol=7" edge 3}
-    {name sparse5 options "sparse chgtol=1e-14 trtol=7" edge 5}
-    {name klu2 options "klu chgtol=1e-14 trtol=7" step 2}
+    {name edge5 options "klu chgtol=1e-14 trtol=1" edge 5}
+    {name edge3 options "klu chgtol=1e-14 trtol=1" edge 3}
+    {name sparse5 options "sparse chgtol=1e-14 trtol=1" edge 5}
+    {name klu2 options "klu chgtol=1e-14 trtol=1" step 2}
     {name tight options "klu chgtol=1e-16 trtol=1" edge 5}
-    {name step1 options "klu chgtol=1e-14 trtol=7" step 1}
-    {name step05 options "klu chgtol=1e-14 trtol=7" step 0.5}
+    {name step1 options "klu chgtol=1e-14 trtol=1" step 1}
+    {name step05 options "klu chgtol=1e-14 trtol=1" step 0.5}
 }
 set edge_window_ns 100
 
 # ARGUMENTS
-if {[llength $argv] != 1 || [lindex $argv 0] ni {smoke pattern power standby}} {
-    fail "usage: tclsh benches/wholememory.tcl smoke|pattern|power|standby"
+# A pass of the pattern may write its figures to a file of their own, for
+# the pattern command that runs both passes side by side.
+set benches {smoke pattern power standby pattern_checkerboard pattern_inverse}
+if {[llength $argv] ni {1 2} || [lindex $argv 0] ni $benches} {
+    fail "usage: tclsh benches/wholememory.tcl smoke|pattern|power|standby|pattern_checkerboard|pattern_inverse \[FIGURES\]"
 }
 set bench [lindex $argv 0]
+set figureFile [lindex $argv 1]
+set passes {checkerboard inverse}
 
 # ENVIRONMENT
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
@@ -36,6 +109,10 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
 set vdd $env(SIGNOFF_VDD)
 if {![string is double -strict $vdd] || $vdd <= 0} {
     fail "SIGNOFF_VDD \"$vdd\" is not a positive voltage"
+}
+if {$bench eq "pattern"} {
+    RunPasses
+    exit 0
 }
 set stem [file join $root build benches $bench]
 foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $stem.sequence $stem.reads [file join $root benches macro.sp]] {
@@ -58,15 +135,9 @@ if {![file isdirectory $folder]} {
 cd $folder
 
 # NGSPICE START-UP
-set init [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-if {![file readable $init]} {
-    fail "can't read the kit's ngspice start-up file $init"
+if {[catch {ngspice::start_up $env(PDK_ROOT)} message]} {
+    fail $message
 }
-file copy -force $init .spiceinit
-set handle [open .spiceinit a]
-puts $handle "set num_threads=1"
-close $handle
-set env(PDK) ihp-sg13g2
 
 # MACRO IN ITS BENCH
 set handle [open [file join $root benches macro.sp]]
@@ -78,6 +149,12 @@ for {set bit 0} {$bit < 16} {incr bit} {
     lappend waveVectors v(dout$bit)
 }
 set stateVectors [lmap node [segments::state_nodes] {format v(%s) $node}]
+
+# FIGURE OUTPUT
+set figureLines {}
+proc figure {line} {
+    lappend ::figureLines $line
+}
 
 # ATTEMPTS
 set attemptCount 0
@@ -228,11 +305,13 @@ if {[catch {
         foreach line [reads::log_lines $result] {
             puts stderr $line
         }
-        puts [join [reads::report $result] \n]
+        foreach line [reads::report $result] {
+            figure $line
+        }
         set index 0
         foreach read [dict get $result reads] {
             if {[dict get $read kind] eq "flip" && [dict get $read access] ne ""} {
-                puts [format "flip%d_access_ns = %.3f" [incr index] [dict get $read access]]
+                figure [format "flip%d_access_ns = %.3f" [incr index] [dict get $read access]]
             }
         }
     }
@@ -245,18 +324,18 @@ if {[catch {
             set worst 0.0
             foreach name {standby_first standby_second} {
                 set current [expr {-1e6 * [segments::window_average $table i(vdd) {*}$window($name)]}]
-                puts [format "%s_ua = %.5f" $name $current]
+                figure [format "%s_ua = %.5f" $name $current]
                 set worst [expr {max($worst, $current)}]
             }
-            puts [format "standby_ua = %.5f" $worst]
+            figure [format "standby_ua = %.5f" $worst]
         }
         power {
             lassign $window(reads) from to
             set drawn [expr {-$vdd * [segments::integral $table i(vdd) $from $to]}]
             set quiet [expr {-$vdd * [segments::window_average $table i(vdd) {*}$window(quiet)] * ($to - $from)}]
             set reads [llength $schedule]
-            puts [format "read_energy_fj = %.3f" [expr {1e15 * ($drawn - $quiet) / $reads}]]
-            puts [format "average_uw = %.5f" [expr {1e6 * $drawn / ($to - $from)}]]
+            figure [format "read_energy_fj = %.3f" [expr {1e15 * ($drawn - $quiet) / $reads}]]
+            figure [format "average_uw = %.5f" [expr {1e6 * $drawn / ($to - $from)}]]
         }
     }
 } message]} {
@@ -265,9 +344,17 @@ if {[catch {
 
 # COST
 foreach setting $settings count [dict get $chain cycles] {
-    puts "cycles_[dict get $setting name] = $count"
+    figure "cycles_[dict get $setting name] = $count"
 }
-puts "stopped_attempts = [dict get $chain stopped]"
-puts "attempts = $attemptCount"
-puts "iterations = [dict get $chain iterations]"
+figure "stopped_attempts = [dict get $chain stopped]"
+figure "attempts = $attemptCount"
+figure "iterations = [dict get $chain iterations]"
 puts stderr [format "wholememory: %s in %.0f s" $bench $seconds]
+
+if {$figureFile eq ""} {
+    puts [join $figureLines \n]
+} else {
+    set handle [open $figureFile w]
+    puts $handle [join $figureLines \n]
+    close $handle
+}

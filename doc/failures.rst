@@ -58,8 +58,9 @@ commands that run their pin sequence in segments (``benches/wholememory.tcl``
 through ``measure/segments.tcl``). A sequence is cut at quiet moments, the
 ends of write and read cycles, where every pin has held its level and WCLK
 is low, so the 256 storage nodes and 15 select-latch nodes carry the whole
-state. The first process runs on to the end with default tolerances and a
-step bounded to 5 ns for 100 ns after each pin edge (by breakpoints of a
+state. The first process runs on to the end with the default charge
+tolerance, ``trtol=1`` (see below) and a step bounded to 5 ns for 100 ns
+after each pin edge (by breakpoints of a
 source that drives nothing). Where it stops, the cycle that stopped is run
 again alone from the voltages saved at its start, set by ``.ic``, with the
 next setting in turn (a 3 ns bound, Sparse, a 2 ns step, ``chgtol=1e-16
@@ -72,7 +73,8 @@ it ran the 15 us through in 7,267 iterations at tt and 7,721 at slow, where
 a 300 ns window took 13,411 at tt. A 10 ns bound stopped at 5.0 us at tt,
 and default tolerances with no bound stopped at 2.5 us at tt and 1.6 us at
 slow. A 5 ns bound over the whole run had cost about 690 iterations a
-microsecond at tt on the first cut.
+microsecond at tt on the first cut. These counts were taken at the default
+``trtol=7``.
 
 Two earlier claims of this note were wrong and are withdrawn:
 
@@ -112,3 +114,40 @@ smoke wrote and read all 16 words, so the three benches ran 85, 71 and
 select-latch nodes, and the smoke writes and reads back four words, as its
 row says. A write cycle is still what the write, smoke and pattern benches
 measure.
+
+Held cells flipped by a long step at fast
+-----------------------------------------
+
+At fast (ff, 0.70 V, 70 C) the pattern read every even word wrong: the
+stored states showed each write landing in every word of the column, and
+the last odd word's data in all of them. Word lines and the write strobe
+were right. The cause is numerical. With ngspice's default ``trtol=7`` and
+the 5 ns edge bound, one step at the rise of WCLK was accepted with the
+held cells of every word in a column flipped, at 1512.2 ns, while the
+addressed word line was still at 0.001 V. The same 1.8 us deck from 0 ns
+(schematic, ngspice by hand outside CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Held cells of words 1 and 2, column 1
+     - Iterations
+   * - 5 ns edge bound, ``trtol=7``
+     - flipped to 0.707 V
+     - 808
+   * - 5 ns edge bound, ``trtol=1``
+     - held at 0 V
+     - 1,062
+   * - 5 ns edge bound, ``chgtol=1e-16 trtol=1``
+     - held at 0 V
+     - 2,120
+   * - 1 ns maximum step, ``trtol=7``
+     - held at 0 V
+     - not counted
+
+A held cell has both transmission gates of its write path off and its
+feedback gate on, so nothing in the circuit flips it in 5 ns. Every step
+setting of the whole-memory benches now sets ``trtol=1``, at about 30%
+more iterations on this deck. The figures of the pattern at tt, sf and fs
+in the results were taken before this change.

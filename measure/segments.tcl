@@ -2,16 +2,15 @@ source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 
 namespace eval ::segments {
     namespace export read_sequence pwl_lines step_lines state_nodes preset_state \
-        write_state read_state ic_line classify_log state_at chain clip merge window_average integral
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+        write_state read_state ic_line classify_log state_at chain clip merge window_average integral \
+        read_figures combine_figures
     variable edge_ns 20.0
 }
 
 # SEQUENCE FILE
 
 proc ::segments::Number {where name text} {
-    variable number
-    if {![regexp $number $text]} {
+    if {![regexp $::waveform::number $text]} {
         error "$where: $name \"$text\" is not a number"
     }
     return [scan $text %f]
@@ -254,7 +253,7 @@ proc ::segments::write_state {path state} {
 }
 
 proc ::segments::read_state {path vdd} {
-    variable number
+    set number $::waveform::number
     if {![file isfile $path]} {
         error "$path: no such state file"
     }
@@ -474,4 +473,55 @@ proc ::segments::integral {table name t1 t2} {
 
 proc ::segments::window_average {table name t1 t2} {
     return [expr {[integral $table $name $t1 $t2] / ($t2 - $t1)}]
+}
+
+# FIGURES OF PASSES
+
+# name = value lines of one pass, as a list of name value pairs in order
+proc ::segments::read_figures {path} {
+    if {![file readable $path]} {
+        error "can't read the figures $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set figures {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            error "$path: \"$line\" is not a figure line"
+        }
+        lappend figures $name [Number $path $name $value]
+    }
+    if {[llength $figures] == 0} {
+        error "$path holds no figures"
+    }
+    return $figures
+}
+
+# Figures of passes run side by side, as one bench's: counts add up, a time
+# is the worst of the passes, and the flip reads are numbered on through the
+# passes in their order. A figure of no known kind is an error.
+proc ::segments::combine_figures {passes} {
+    set combined [dict create]
+    set flips 0
+    foreach figures $passes {
+        set numbered 0
+        foreach {name value} $figures {
+            if {[regexp {^flip(\d+)_access_ns$} $name -> index]} {
+                set numbered [expr {max($numbered, $index)}]
+                dict set combined [format flip%d_access_ns [expr {$flips + $index}]] $value
+            } elseif {[regexp {^(errors|timed_reads|cycles_\w+|stopped_attempts|attempts|iterations)$} $name]} {
+                dict set combined $name [expr {([dict exists $combined $name] ? [dict get $combined $name] : 0) + $value}]
+            } elseif {$name in {access_ns flip_access_ns}} {
+                dict set combined $name [expr {[dict exists $combined $name] ? max([dict get $combined $name], $value) : $value}]
+            } else {
+                error "no rule joins the figure $name of two passes"
+            }
+        }
+        incr flips $numbered
+    }
+    return $combined
 }

@@ -277,3 +277,33 @@ case segments.integral_of_a_ramp {
     expect_near [segments::integral $table i(vdd) 2e-6 [expr {3e-6 * (1 + 1e-15)}]] 2.5e-12 1e-20 "end rounded past the last point"
     expect_error {*no i(vdd) data over the whole interval*} {segments::integral $table i(vdd) 1e-6 4e-6}
 }
+
+# FIGURES OF PASSES
+
+case segments.passes_join_in_both_orders {
+    set first [segments::read_figures [case_file figures-first-pass.txt]]
+    set second [segments::read_figures [case_file figures-second-pass.txt]]
+    foreach {order passes} [list "first, second" [list $first $second] "second, first" [list $second $first]] {
+        set joined [segments::combine_figures $passes]
+        expect_equal [dict get $joined errors] 3.0 "errors, $order"
+        expect_equal [dict get $joined access_ns] 43.25 "worst access, $order"
+        expect_equal [dict get $joined flip_access_ns] 44.9 "worst flip access, $order"
+        expect_equal [dict get $joined iterations] 121000.0 "iterations, $order"
+        expect_equal [dict get $joined stopped_attempts] 3.0 "stopped attempts, $order"
+        expect_equal [dict get $joined cycles_edge3] 3.0 "cycles at edge3, $order"
+    }
+    set joined [segments::combine_figures [list $first $second]]
+    expect_equal [lmap name {flip1_access_ns flip2_access_ns flip3_access_ns flip4_access_ns} {dict get $joined $name}] \
+        {40.1 38.0 44.9 39.0} "flip reads numbered on"
+}
+
+case segments.figure_with_no_rule_fails {
+    set energy [segments::read_figures [case_file figures-energy.txt]]
+    expect_error {*no rule joins the figure read_energy_fj*} {segments::combine_figures [list $energy $energy]}
+}
+
+case segments.bad_figure_files_fail {
+    expect_error {*figures-garbled.txt: access_ns "4O.1" is not a number*} {segments::read_figures [case_file figures-garbled.txt]}
+    expect_error {*figures-empty.txt holds no figures*} {segments::read_figures [case_file figures-empty.txt]}
+    expect_error {*can't read the figures*} {segments::read_figures [file join [scratch] none.txt]}
+}
