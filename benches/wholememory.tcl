@@ -89,6 +89,13 @@ set settings {
 }
 set edge_window_ns 100
 
+# At fast, 12 of the pattern's first 30 writes stopped at their WCLK rise
+# with the 5 ns bound, and each passed with 3 ns (signoff sim, fast), while
+# slow ran both passes through on 5 ns; there the 3 ns bound comes first.
+if {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) eq "fast"} {
+    set settings [lreplace $settings 0 1 [lindex $settings 1] [lindex $settings 0]]
+}
+
 # ARGUMENTS
 # A pass of the pattern may write its figures to a file of their own, for
 # the pattern command that runs both passes side by side.

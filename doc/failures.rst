@@ -149,5 +149,46 @@ addressed word line was still at 0.001 V. The same 1.8 us deck from 0 ns
 A held cell has both transmission gates of its write path off and its
 feedback gate on, so nothing in the circuit flips it in 5 ns. Every step
 setting of the whole-memory benches now sets ``trtol=1``, at about 30%
-more iterations on this deck. The figures of the pattern at tt, sf and fs
-in the results were taken before this change.
+more iterations on this deck.
+
+Over the whole pattern ``trtol=1`` costs fewer iterations, not more,
+because the steps that the default tolerance took and then lost at write
+edges are gone. The pattern command run by hand outside CI with the
+sign-off headers (schematic), both passes side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Worst access
+     - Iterations
+     - Stopped cycles
+     - Time
+   * - tt
+     - 0
+     - 15.8 ns
+     - 84,106
+     - 0
+     - 23 min
+   * - slow
+     - 0
+     - 118.4 ns
+     - 81,973
+     - 0
+     - 23 min
+   * - fast
+     - 0
+     - 4.6 ns
+     - 158,575
+     - 5, each passed with the 3 ns bound
+     - 40 and 42 min a pass
+
+At ``trtol=7`` the same pattern had taken 145,487 iterations and 10
+stopped cycles at tt. At fast the checkerboard pass, with the 5 ns bound
+first, stopped at the WCLK rise of 5 of its 16 writes, and the inverse pass
+at 7 of its first 14 (that run was ended by hand at 27.5 us); each passed
+with the 3 ns bound. So at fast the 3 ns bound comes first, and the inverse
+pass then ran through with no stop. The fast row's iterations are the
+checkerboard pass on the 5 ns bound first (82,754, ``signoff sim``) and the
+inverse pass on the 3 ns bound first (75,821, the command by hand).
