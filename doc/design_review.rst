@@ -185,8 +185,10 @@ and the run that covers it. No limit was eased for any of them.
        and the slow pattern is about twice the first estimate.
      - moderate
      - One chain a command, with ``minutes`` set from a run under full CI
-       load.
-     - CI time in the README
+       load. Since ``trtol=1`` the pattern is the one exception: its two
+       passes run side by side as two single-thread ngspice runs, so that
+       CI stays near an hour, and its ``minutes`` covers both.
+     - CI time in the README, pending row ``pattern_ci_time``
    * - G4
      - The flip reads forced only the rising level-1 select.
      - moderate
