@@ -11,7 +11,7 @@ CORNER ?= tt
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := $(SEQUENCES:%=build/benches/%.sequence)
 
-.PHONY: all netlists stimuli test signoff check sim clean
+.PHONY: all netlists stimuli test signoff check sim crossings lengths clean
 
 all: netlists stimuli
 
@@ -54,6 +54,14 @@ check: all
 # (the tail bench: make sim CONFIG=signoff/lucem_column.toml BENCH=tail CORNER=slow)
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# outside CI: each block's shortest bench at the range crossings, and device
+# currents over length
+crossings: all
+	tclsh benches/crossings.tcl build/crossings
+
+lengths:
+	tclsh benches/lengths.tcl build/lengths
 
 clean:
 	rm -rf build

@@ -25,14 +25,8 @@ foreach {option value} $argv {
 }
 
 # ENVIRONMENT
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-set vdd $env(SIGNOFF_VDD)
-if {![string is double -strict $vdd] || $vdd <= 0} {
-    fail "SIGNOFF_VDD \"$vdd\" is not a positive voltage"
+if {[catch {ngspice::environment} vdd]} {
+    fail $vdd
 }
 set netlist [file normalize $env(SIGNOFF_NETLIST)]
 foreach path [list $env(SIGNOFF_HEADER) $netlist] {
@@ -44,14 +38,9 @@ set handle [open $env(SIGNOFF_HEADER)]
 set header [read $handle]
 close $handle
 
-set folder $env(SIGNOFF_DIR)
-if {![file isdirectory $folder]} {
-    fail "run folder $folder does not exist"
-}
-cd $folder
-
 # NGSPICE START-UP
-if {[catch {ngspice::start_up $env(PDK_ROOT)} message]} {
+set folder $env(SIGNOFF_DIR)
+if {[catch {ngspice::enter $folder $env(PDK_ROOT)} message]} {
     fail $message
 }
 

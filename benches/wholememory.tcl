@@ -89,11 +89,21 @@ set settings {
 }
 set edge_window_ns 100
 
+# Order of the settings at each corner, from the cycles that needed each.
 # At fast, 12 of the pattern's first 30 writes stopped at their WCLK rise
-# with the 5 ns bound, and each passed with 3 ns (signoff sim, fast), while
-# slow ran both passes through on 5 ns; there the 3 ns bound comes first.
-if {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) eq "fast"} {
-    set settings [lreplace $settings 0 1 [lindex $settings 1] [lindex $settings 0]]
+# with the 5 ns bound and each passed with 3 ns, so 3 ns comes first there.
+# Every other corner ran the pattern through on 5 ns.
+set orders {
+    fast {edge3 edge5 sparse5 klu2 tight step1 step05}
+}
+set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
+if {[dict exists $orders $corner]} {
+    set order [dict get $orders $corner]
+    set names [lmap setting $settings {dict get $setting name}]
+    if {[lsort $order] ne [lsort $names]} {
+        fail "the order at $corner must name each of $names once"
+    }
+    set settings [lmap name $order {lsearch -inline -index 1 $settings $name}]
 }
 
 # ARGUMENTS
@@ -108,14 +118,8 @@ set figureFile [lindex $argv 1]
 set passes {checkerboard inverse}
 
 # ENVIRONMENT
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-set vdd $env(SIGNOFF_VDD)
-if {![string is double -strict $vdd] || $vdd <= 0} {
-    fail "SIGNOFF_VDD \"$vdd\" is not a positive voltage"
+if {[catch {ngspice::environment} vdd]} {
+    fail $vdd
 }
 if {$bench eq "pattern"} {
     RunPasses
@@ -135,14 +139,9 @@ if {$bench ne "standby" && [catch {reads::read_schedule $stem.reads} schedule]} 
     fail $schedule
 }
 
-set folder $env(SIGNOFF_DIR)
-if {![file isdirectory $folder]} {
-    fail "run folder $folder does not exist"
-}
-cd $folder
-
 # NGSPICE START-UP
-if {[catch {ngspice::start_up $env(PDK_ROOT)} message]} {
+set folder $env(SIGNOFF_DIR)
+if {[catch {ngspice::enter $folder $env(PDK_ROOT)} message]} {
     fail $message
 }
 

@@ -93,8 +93,8 @@ and the run that covers it. No limit was eased for any of them.
      - Widening the tree alone cannot reach the path sigma.
      - moderate
      - No minimum-width device on the read path, the cell's output inverter
-       at twice the minimum area. Lengths are all 0.13 um for now and are to
-       be chosen again (F4).
+       at twice the minimum area. PMOS at 0.18 um, which also drive more at
+       slow (F4).
      - tail bench, standby bench
    * - R12
      - CI was aimed at 35 minutes instead of 30.
@@ -146,9 +146,11 @@ and the run that covers it. No limit was eased for any of them.
      - Every device was made 0.13 um long because the solver seemed to stop
        later with it, which it does not reliably.
      - moderate
-     - Not mended yet. Each length is to be chosen again with its reason,
-       against standby at fast and the tail at slow.
-     - pending row ``device_lengths``
+     - NMOS stay at 0.13 um, where they leak least at fast. PMOS go to
+       0.18 um, where they leak less at fast and drive more at slow. The
+       reason stands beside the devices of each schematic.
+     - ``make lengths`` (single devices), standby at fast and the tail at
+       slow
    * - F5
      - The tail bench included the column's schematic itself, so it would
        still time the schematic once the column is drawn.

@@ -81,8 +81,8 @@ Two earlier claims of this note were wrong and are withdrawn:
 - Every device was made 0.13 um long because the solver seemed to stop
   later with it. The stop moves with any numerical change (a fresh build of
   the same model moved it from 5.5 to 9.0 us), so length is no lever
-  against it. The lengths are still 0.13 um and are to be chosen again as a
-  design choice, which stands in the pending list.
+  against it. The lengths were then chosen again as a design choice, NMOS
+  at 0.13 um and PMOS at 0.18 um (see the device lengths note).
 - The cell's and the select latch's feedback is an inverter and a
   transmission gate, chosen while hunting the stop. It has the same 10
   devices and the same timing role as the clocked inverter of the plan,
@@ -192,3 +192,18 @@ with the 3 ns bound. So at fast the 3 ns bound comes first, and the inverse
 pass then ran through with no stop. The fast row's iterations are the
 checkerboard pass on the 5 ns bound first (82,754, ``signoff sim``) and the
 inverse pass on the 3 ns bound first (75,821, the command by hand).
+
+Singular start matrix at fs, 0.70 V, 70 C
+-----------------------------------------
+
+The smoke run at the crossing of fs, 0.70 V and 70 C failed in its first
+attempt, because ngspice reported ``Warning: singular matrix`` at the noise
+node of a PSP device in the decoder (``xsel13.xmpb``) and the bench takes
+any such line for an error. The warning came from the first matrix of the
+operating point from ``.ic``, and dynamic gmin stepping then solved it. The
+attempt went on to the usual stop at 5.5 us. The bench now lets a singular
+matrix through only ahead of the initial transient solution and only where
+gmin or source stepping completed, and still fails on one in the transient
+or one that stepping could not solve (``tests/segments.test.tcl``). Run
+again at that crossing alone with ``signoff sim`` (schematic), the smoke
+passed with 0 errors, and two of its cycles needed the 3 ns bound.

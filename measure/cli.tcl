@@ -1,5 +1,5 @@
 namespace eval ::cli {
-    namespace export arguments number decimal schedule
+    namespace export arguments number decimal read_text records schedule
 }
 
 proc ::cli::number {text} {
@@ -11,31 +11,45 @@ proc ::cli::decimal {text} {
     scan $text %f
 }
 
-# The records of a schedule file, each the line number, its place for
-# messages and the fields after the keyword.
-proc ::cli::schedule {path keyword names} {
-    if {![file isfile $path]} {
-        error "$path: no such schedule file"
+# The whole text of a file, which the messages call a NOUN
+proc ::cli::read_text {path noun} {
+    if {![file exists $path]} {
+        error "$path: no such $noun"
+    }
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: not a readable $noun"
     }
     set channel [open $path r]
     try {
-        set text [read $channel]
+        return [read $channel]
     } finally {
         close $channel
     }
+}
 
+# The lines of a record file that hold more than a comment, each as its line
+# number, its place for messages and its fields
+proc ::cli::records {path noun} {
     set records {}
     set lineNumber 0
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path $noun] \n] {
         incr lineNumber
         set line [string trim [regsub {#.*} $line ""]]
-        if {$line eq ""} {
-            continue
+        if {$line ne ""} {
+            lappend records [list $lineNumber "$path line $lineNumber" [regexp -all -inline {\S+} $line]]
         }
-        set where "$path line $lineNumber"
-        set fields [regexp -all -inline {\S+} $line]
+    }
+    return $records
+}
+
+# The records of a schedule file, each the line number, its place for
+# messages and the fields after the keyword.
+proc ::cli::schedule {path keyword names} {
+    set records {}
+    foreach record [records $path "schedule file"] {
+        lassign $record lineNumber where fields
         if {[lindex $fields 0] ne $keyword} {
-            error "$where: expected a $keyword line, found \"$line\""
+            error "$where: expected a $keyword line, found \"[join $fields]\""
         }
         if {[llength $fields] != [llength $names] + 1} {
             error "$where: a $keyword takes [llength $names] fields ([join $names]), found [expr {[llength $fields] - 1}]"

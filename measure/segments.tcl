@@ -10,34 +10,20 @@ namespace eval ::segments {
 # SEQUENCE FILE
 
 proc ::segments::Number {where name text} {
-    if {![regexp $::waveform::number $text]} {
+    if {![cli::number $text]} {
         error "$where: $name \"$text\" is not a number"
     }
-    return [scan $text %f]
+    return [cli::decimal $text]
 }
 
 proc ::segments::read_sequence {path} {
-    if {![file isfile $path]} {
-        error "$path: no such sequence file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set pins [dict create]
     set quiet {}
     set presets [dict create]
     set marks {}
     set end {}
-    set lineNumber 0
-    foreach line [split $text \n] {
-        incr lineNumber
-        set line [string trim [regsub {#.*} $line ""]]
-        if {$line eq ""} {
-            continue
-        }
-        set where "$path line $lineNumber"
-        set fields [regexp -all -inline {\S+} $line]
+    foreach record [cli::records $path "sequence file"] {
+        lassign $record lineNumber where fields
         set rest [lrange $fields 1 end]
         switch -- [lindex $fields 0] {
             pin {
@@ -253,23 +239,15 @@ proc ::segments::write_state {path state} {
 }
 
 proc ::segments::read_state {path vdd} {
-    set number $::waveform::number
-    if {![file isfile $path]} {
-        error "$path: no such state file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
     set state [dict create]
     set lineNumber 0
-    foreach line [split $text \n] {
+    foreach line [split [cli::read_text $path "state file"] \n] {
         incr lineNumber
         if {[string trim $line] eq ""} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![regexp $number [lindex $fields 1]]} {
+        if {[llength $fields] != 2 || ![cli::number [lindex $fields 1]]} {
             error "$path line $lineNumber: expected a node and a voltage, found \"[string trim $line]\""
         }
         lassign $fields node value
@@ -316,8 +294,22 @@ proc ::segments::state_at {table t} {
 # causes. Any other ngspice error fails the attempt.
 proc ::segments::classify_log {text} {
     set stopped [regexp -nocase {timestep too small} $text]
+
+    # A singular matrix in the operating point is let through only where gmin
+    # or source stepping then found it. At fs, 0.70 V, 70 C the first matrix
+    # of a run from .ic is singular at a PSP noise node.
+    set operatingPoint [lindex [regexp -inline -nocase {^.*?(?=Initial Transient Solution|$)} $text] 0]
+    set solved [regexp -nocase {(gmin|source) stepping completed} $operatingPoint]
+    set inOperatingPoint 1
+
     foreach line [split $text \n] {
+        if {[regexp -nocase {Initial Transient Solution} $line]} {
+            set inOperatingPoint 0
+        }
         if {![regexp -nocase {error|fatal|non-existent|aborted|singular|undefined|unknown|not found|cannot|can't} $line]} {
+            continue
+        }
+        if {$inOperatingPoint && $solved && [regexp -nocase {^\s*Warning: singular matrix} $line]} {
             continue
         }
         if {$stopped && [regexp -nocase {timestep too small|run simulation\(s\) aborted|incomplete or empty netlist|no simulations run} $line]} {
@@ -479,12 +471,7 @@ proc ::segments::window_average {table name t1 t2} {
 
 # name = value lines of one pass, as a list of name value pairs in order
 proc ::segments::read_figures {path} {
-    if {![file readable $path]} {
-        error "can't read the figures $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [cli::read_text $path "figures file"]
     set figures {}
     foreach line [split $text \n] {
         if {[string trim $line] eq ""} {
@@ -503,25 +490,29 @@ proc ::segments::read_figures {path} {
 
 # Figures of passes run side by side, as one bench's: counts add up, a time
 # is the worst of the passes, and the flip reads are numbered on through the
-# passes in their order. A figure of no known kind is an error.
+# passes in their order. The cost figures come last, as in one pass. A
+# figure of no known kind is an error.
 proc ::segments::combine_figures {passes} {
-    set combined [dict create]
+    set results [dict create]
+    set costs [dict create]
     set flips 0
     foreach figures $passes {
         set numbered 0
         foreach {name value} $figures {
             if {[regexp {^flip(\d+)_access_ns$} $name -> index]} {
                 set numbered [expr {max($numbered, $index)}]
-                dict set combined [format flip%d_access_ns [expr {$flips + $index}]] $value
-            } elseif {[regexp {^(errors|timed_reads|cycles_\w+|stopped_attempts|attempts|iterations)$} $name]} {
-                dict set combined $name [expr {([dict exists $combined $name] ? [dict get $combined $name] : 0) + $value}]
+                dict set results [format flip%d_access_ns [expr {$flips + $index}]] $value
+            } elseif {[regexp {^(errors|timed_reads)$} $name]} {
+                dict set results $name [expr {([dict exists $results $name] ? [dict get $results $name] : 0) + $value}]
+            } elseif {[regexp {^(cycles_\w+|stopped_attempts|attempts|iterations)$} $name]} {
+                dict set costs $name [expr {([dict exists $costs $name] ? [dict get $costs $name] : 0) + $value}]
             } elseif {$name in {access_ns flip_access_ns}} {
-                dict set combined $name [expr {[dict exists $combined $name] ? max([dict get $combined $name], $value) : $value}]
+                dict set results $name [expr {[dict exists $results $name] ? max([dict get $results $name], $value) : $value}]
             } else {
                 error "no rule joins the figure $name of two passes"
             }
         }
         incr flips $numbered
     }
-    return $combined
+    return [dict merge $results $costs]
 }

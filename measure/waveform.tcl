@@ -1,25 +1,13 @@
+source [file join [file dirname [file normalize [info script]]] cli.tcl]
+
 namespace eval ::waveform {
     namespace export read_table column crossings value_at
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # TABLE FILE
 
 proc ::waveform::read_table {path} {
-    variable number
-
-    if {![file exists $path]} {
-        error "$path: no such file"
-    }
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$path: not a readable file"
-    }
-    set channel [open $path r]
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
+    set text [cli::read_text $path file]
 
     set names {}
     set rows {}
@@ -59,7 +47,7 @@ proc ::waveform::read_table {path} {
         if {[regexp {[^-+0-9.eE \t]|(?:^|\s)[-+]?0[0-9]} $line]
                 || [catch {::tcl::mathop::+ {*}$line}]} {
             foreach field [regexp -all -inline {\S+} $line] column $names {
-                if {![regexp $number $field] || [regexp {^[-+]?0[0-9]} $field]} {
+                if {![cli::number $field] || [regexp {^[-+]?0[0-9]} $field]} {
                     if {$column eq ""} {
                         break
                     }

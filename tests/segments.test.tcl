@@ -177,6 +177,24 @@ case segments.stopped_attempt_with_other_error_fails {
     }
 }
 
+case segments.singular_start_solved_by_stepping_completes {
+    set text "Warning: singular matrix:  check node n.x1.xmpb.nsg13_lv_pmos#NOI\n\nNote: Starting dynamic gmin stepping\n"
+    append text "Note: Dynamic gmin stepping completed\n\nInitial Transient Solution\n\nTransient iterations = 12\n"
+    expect_equal [segments::classify_log $text] completed status
+}
+
+case segments.singular_start_not_solved_fails {
+    set text "Warning: singular matrix:  check node n.x1.xmpb.nsg13_lv_pmos#NOI\nNote: Starting dynamic gmin stepping\n"
+    append text "Warning: Dynamic gmin stepping failed\nInitial Transient Solution\nTransient iterations = 12\n"
+    expect_error {*singular matrix*} {segments::classify_log $text}
+}
+
+case segments.singular_matrix_in_the_transient_fails {
+    set text "Note: Dynamic gmin stepping completed\nInitial Transient Solution\n"
+    append text "Warning: singular matrix:  check node n.x1.xmpb.nsg13_lv_pmos#NOI\nTransient iterations = 12\n"
+    expect_error {*singular matrix*} {segments::classify_log $text}
+}
+
 # CHAIN
 
 # Cycles of 1000 ns from 0 to 4000 ns with one preset at 0
@@ -295,6 +313,9 @@ case segments.passes_join_in_both_orders {
     set joined [segments::combine_figures [list $first $second]]
     expect_equal [lmap name {flip1_access_ns flip2_access_ns flip3_access_ns flip4_access_ns} {dict get $joined $name}] \
         {40.1 38.0 44.9 39.0} "flip reads numbered on"
+    set order {errors access_ns flip_access_ns timed_reads flip1_access_ns flip2_access_ns flip3_access_ns flip4_access_ns}
+    lappend order cycles_edge5 cycles_edge3 stopped_attempts attempts iterations
+    expect_equal [dict keys $joined] $order "cost figures last"
 }
 
 case segments.figure_with_no_rule_fails {
@@ -305,5 +326,5 @@ case segments.figure_with_no_rule_fails {
 case segments.bad_figure_files_fail {
     expect_error {*figures-garbled.txt: access_ns "4O.1" is not a number*} {segments::read_figures [case_file figures-garbled.txt]}
     expect_error {*figures-empty.txt holds no figures*} {segments::read_figures [case_file figures-empty.txt]}
-    expect_error {*can't read the figures*} {segments::read_figures [file join [scratch] none.txt]}
+    expect_error {*none.txt: no such figures file*} {segments::read_figures [file join [scratch] none.txt]}
 }

@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {every length 0.13 um: longer devices stall ngspice at macro scale} -160 -200 0 0 0.25 0.25 {}
+T {PMOS 0.18 um: stronger at slow, leaks less at fast} -100 150 0 0 0.2 0.2 {}
+T {NMOS 0.13 um: least leakage at fast} -100 180 0 0 0.2 0.2 {}
 C {ipin.sym} -200 -60 0 0 {name=p1 lab=A}
 C {opin.sym} 200 -60 0 0 {name=p2 lab=Y}
 C {iopin.sym} 200 -120 0 0 {name=p3 lab=VDD}
 C {iopin.sym} 200 0 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP l=0.18u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=A}
