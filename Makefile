@@ -61,7 +61,7 @@ crossings: all
 	tclsh benches/crossings.tcl build/crossings
 
 lengths:
-	tclsh benches/lengths.tcl build/lengths
+	PDK_ROOT=$(PDK_ROOT) tclsh benches/lengths.tcl build/lengths
 
 clean:
 	rm -rf build

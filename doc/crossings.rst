@@ -5,8 +5,9 @@ The sign-off corners put low supply with cold slow devices and high supply
 with hot fast devices. We also ran each block's shortest bench once where
 the ranges cross the other way: fast devices at low supply and hot, slow
 devices at high supply and cold, and both mixed corners at high supply and
-hot. ``make crossings`` runs them through ``signoff sim`` outside CI, and
-every figure below is from the schematic.
+hot. ``make crossings`` runs them through ``signoff sim`` outside CI. It
+was run once on the design of commit 426d923, and every figure below is
+from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +73,7 @@ Results
 
 Every block works at every crossing, and each figure is inside its row's
 limit by a wide margin. Standby at ff_low_hot is below the 0.572 uA of the
-fast corner, where the supply is higher.
+fast corner (CI of 426d923), where the supply is higher.
 
 The first smoke run at fs_high_hot failed in the bench, not in the
 circuit. ngspice reported a singular matrix in the operating point from

@@ -101,9 +101,9 @@ with gate and drain at the other rail.
 Effect on the rows
 ------------------
 
-Each bench was run once with ``signoff sim`` at its row's corner on the
-schematic, before (every device 0.13 um, CI of c2cf913) and after the PMOS
-went to 0.18 um.
+Both columns come from ``.ci/run`` on clean clones, every device at
+0.13 um in the CI of c2cf913 and the PMOS at 0.18 um in the CI of 426d923,
+each on the schematic at the row's corner.
 
 .. list-table::
    :header-rows: 1
@@ -116,11 +116,31 @@ went to 0.18 um.
      - fast
      - 0.948 uA
      - 0.572 uA
+   * - read_access
+     - slow
+     - 118.4 ns
+     - 101.4 ns
+   * - read_tail
+     - slow
+     - 112.1 ns
+     - 106.3 ns
+   * - read_tail_fit
+     - slow
+     - 0.281
+     - 0.205
    * - write_swing, 200 samples
      - slow
      - 212.2 ns
      - 203.9 ns
+   * - read_energy
+     - tt
+     - 181.7 fJ
+     - 190.6 fJ
    * - function_typical, slowest read
      - tt
      - 15.8 ns
      - 17.7 ns
+
+Standby and every timing row at slow improve. The read at typical is 12%
+slower and the read energy 5% higher, from the weaker PMOS at typical and
+their larger gates, both well inside their limits.

@@ -1,6 +1,6 @@
 # LUCEM
 
-LUCEM is a 16-word by 16-bit register memory for an IHP SG13G2 wearable chip. It runs from the logic supply alone, 0.55 to 0.70 V over 0 to 70 C, and is built only from sg13_lv MOS as fully static CMOS. Every bit is a latch with a transmission-gate input, and every bit is read through its own four-level tree of 2:1 transmission-gate muxes. The select of each tree level is held in a small latch that opens only while its mux is on the addressed path, so a read switches four muxes in each bit and nothing else.
+LUCEM is a 16-word by 16-bit register memory for an IHP SG13G2 wearable chip. It runs from the logic supply alone, 0.55 to 0.70 V over 0 to 70 C, and is built only from sg13_lv MOS as fully static CMOS. Every bit is a latch with a transmission-gate input, and every bit is read through its own four-level tree of 2:1 transmission-gate muxes. The select of each tree level is held in a small latch that opens only while its mux is on the addressed path, so a read switches four muxes in each bit and nothing else. Every NMOS is 0.13 um long, where the kit's devices leak least at fast, and every PMOS 0.18 um, where they leak less at fast and drive more at slow (`doc/device_lengths.rst`).
 
 ```
    A[3:0] ---> input buffers ---> predecoder A (a1 a0) ---> pa_n[3:0] --+--> word gates x16 --> WWL/WWLB[15:0]
@@ -34,32 +34,39 @@ A, DIN and WE change at the start of the 2 us write cycle with WCLK low, and WCL
 
 ## Results
 
-The whole-memory rows are held by `signoff run signoff/lucem.toml` and the read-tree tail by `signoff run signoff/lucem_column.toml`. The figures below are from the schematic (leaf cells netlisted from xschem, levels above in SPICE, estimated wire loads). Every figure comes from `.ci/run` on a clean clone of commit f4d6968 (exit 0, SIGNOFF OPEN for both configurations). Rows that are not met or not run stand in `signoff/pending` with their reasons.
+The whole-memory rows are held by `signoff run signoff/lucem.toml` and the read-tree tail by `signoff run signoff/lucem_column.toml`. The figures below are from the schematic (leaf cells netlisted from xschem, levels above in SPICE, estimated wire loads), and every one comes from `.ci/run` on a clean clone of commit 426d923 (exit 0, SIGNOFF OPEN for both configurations). Margin is the share of the limit left over. Rows that are not met or not run stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Corner | Figure | Margin | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typical | 0 errors | tt | 0 errors, slowest read 15.8 ns | met | schematic | CI of f4d6968 (smoke, 9,659 iterations) |
-| checkerboard | 0 errors | tt, slow, fast, sf, fs | 0 errors at each | met | schematic | CI of f4d6968 (pattern) |
-| read_access | 500 ns | slow | 118.4 ns | 76% | schematic | CI of f4d6968 (pattern) |
-| read_tail | 800 ns at 5 sigma | slow | 112.1 ns | 86% | schematic | CI of f4d6968 (tail, 200 seeds, 430,970 iterations) |
-| read_tail_fit | 0.5 sigma | slow | 0.281 | 44% | schematic | same run |
-| write_swing | 400 ns, 200 samples | slow | 212.2 ns | 47% | schematic | CI of f4d6968 |
-| read_energy | 1000 fJ (stretch 500 fJ) | tt | 181.7 fJ | 82% | schematic | CI of f4d6968 (power) |
-| average_power | 2 uW | tt | 0.0997 uW (no test controller yet) | 95% | schematic | same run |
-| standby | 1.5 uA | fast | 0.948 uA | 37% | schematic | CI of f4d6968 (standby) |
+| function_typical | 0 errors | tt | 0 errors, slowest read 17.7 ns | met | schematic | CI of 426d923 (smoke) |
+| checkerboard | 0 errors | tt, slow, fast, sf, fs | 0 errors at each | met | schematic | CI of 426d923 (pattern) |
+| read_access | 500 ns | slow | 101.4 ns | 80% | schematic | CI of 426d923 (pattern) |
+| read_tail | 800 ns at 5 sigma | slow | 106.3 ns | 87% | schematic | CI of 426d923 (tail, 200 seeds, 427,272 iterations) |
+| read_tail_fit | 0.5 sigma | slow | 0.205 | 59% | schematic | same run |
+| write_swing | 400 ns, 200 samples | slow | 203.9 ns | 49% | schematic | CI of 426d923 (write) |
+| read_energy | 1000 fJ (stretch 500 fJ) | tt | 190.6 fJ | 81% (stretch 62%) | schematic | CI of 426d923 (power) |
+| average_power | 2 uW | tt | 0.102 uW (no test controller yet) | 95% | schematic | same run |
+| standby | 1.5 uA | fast | 0.572 uA | 62% | schematic | CI of 426d923 (standby) |
 | model_agreement, bist_* | | | not built | | | |
 
-The pattern's worst read access and Newton iterations (both passes, CI of f4d6968):
+The planted fault `word_gate_swap` (word 6's gate on word 9's lines) was caught in the same run by function_typical, with 16 errors at tt.
 
-| Corner | Worst access | Iterations | Stopped cycles |
-|---|---|---|---|
-| tt | 15.8 ns | 84,106 | 0 |
-| slow | 118.4 ns | 81,973 | 0 |
-| fast | 4.6 ns | 151,148 | 0 |
-| sf | 43.1 ns | 87,544 | 0 |
-| fs | 36.3 ns | 84,381 | 0 |
+Each whole-memory bench runs its pin sequence in segments and retries a cycle that stops with the next step setting (`doc/failures.rst`). Its cost in the same run:
 
-Every corner is over the 65,000 iterations of the pattern's budget. Before every step setting bounded trtol to 1, the pattern took 145,487 iterations at tt and read every even word wrong at fast, a numerical flip of held cells (`doc/failures.rst`).
+| Bench | Corner | Worst access | Iterations | Stopped cycles | Time under CI load |
+|---|---|---|---|---|---|
+| pattern | tt | 17.3 ns | 85,871 | 0 | 34 min |
+| pattern | slow | 101.4 ns | 82,362 | 0 | 34 min |
+| pattern | fast | 5.5 ns | 146,884 | 0 (3 ns bound first) | 47 min |
+| pattern | sf | 46.0 ns | 134,132 | 8, each passed on the 3 ns bound | 51 min |
+| pattern | fs | 33.9 ns | 84,925 | 0 | 34 min |
+| smoke | tt | 17.7 ns | 9,727 | 0 | 9 min |
+| power | tt | 17.0 ns | 7,021 | 0 | 7 min |
+| standby | fast | | 348 | 0 (3 ns bound first) | 3 min |
+
+Every pattern corner is over the 65,000 iterations of its budget. At fast, where 12 of the first 30 writes stopped on the 5 ns bound, the 3 ns bound comes first. At sf a stop costs about 6,500 iterations (the inverse pass took 80,954 with 6 stops, the checkerboard pass 53,178 with 2, against about 42,000 for a pass with none at tt, slow and fs). From the fast corner's passes (`doc/failures.rst`) we estimate that the 3 ns bound first would cost about as much at sf over every cycle, so the 5 ns bound stays first there. That order was not run at sf. A read that keeps its data counts as timed only where a DOUT glitch crosses VDD/2, so the pattern times 50 reads at tt, fast and fs and 48 at slow and sf.
+
+Each block's shortest bench was also run once at the crossings of the supply and temperature ranges (`make crossings`, outside CI). Every block worked there, and the figures are in `doc/crossings.rst`.
 
 ## Commands
 
@@ -68,6 +75,8 @@ Every corner is over the 65,000 iterations of the pattern's budget. Before every
 | Build the netlists and stimuli | `make` |
 | The tests (the unit tests, then the whole sign-off, then the pending list) | `make check` |
 | One bench at one corner while designing | `make sim BENCH=tail CORNER=slow` |
+| Each block's shortest bench at the range crossings (outside CI) | `make crossings` |
+| Device currents over length (outside CI) | `make lengths` |
 | Unit tests of the measurement code alone | `make test` |
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -95,10 +104,10 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN mean
 | `measure/` | Read, write-time, lognormal-fit and model-header code used by the benches |
 | `tests/` | Unit tests of `measure/` (`tests/cases/` holds their inputs) and the planted fault |
 | `signoff/` | The configuration, the copy of the locked limits, and the pending list |
-| `doc/` | Plan review table and the notes on design failures |
+| `doc/` | Plan review table, and the notes on design failures, device lengths and range crossings |
 
 The stimulus files in `build/benches/` are generated by `benches/*.tcl` through `benches/sequence.tcl` at build time and are not committed.
 
 ## CI
 
-CI runs both configurations side by side. On a clean clone of f4d6968 the whole memory's sign-off took 61 minutes (3,667 s), held by the pattern at fast, and all of `.ci/run` 66 minutes. On a clean clone of 0d0b874, with the same figures, all of `.ci/run` took 54 minutes (the whole memory's sign-off 49 minutes, 2,960 s). CI aims at 30. The pattern's two passes run at once, and its `minutes` is 110.
+CI runs both configurations side by side. On a clean clone of 426d923 all of `.ci/run` took 55 minutes, the whole memory's sign-off 51 minutes (3,068 s) and the column's 25 minutes (1,521 s). CI aims at 30 minutes and is over it because of the pattern. Each Newton iteration of the whole memory costs about 20 ms on one thread alone and 38 to 47 ms under CI load, and each pass of the pattern needs 41,000 to 81,000 of them. The ten passes (two at each of five corners) run at once, each in its own ngspice run, and the slowest, the inverse pass at sf, held the sign-off. Each bench's `minutes` is two to three times its time under CI load in that run.
