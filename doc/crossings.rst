@@ -1,8 +1,8 @@
 Range crossings
 ===============
 
-The sign-off corners put low supply with cold slow devices and high supply
-with hot fast devices. We also ran each block's shortest bench once where
+The sign-off corners put low supply with cold slow and mixed devices, and
+high supply with hot fast devices. We also ran each block's shortest bench once where
 the ranges cross the other way: fast devices at low supply and hot, slow
 devices at high supply and cold, and both mixed corners at high supply and
 hot. ``make crossings`` runs them through ``signoff sim`` outside CI. It

@@ -11,8 +11,8 @@ length that leaks least at fast without giving up drive at slow.
 - NMOS off-current at fast rises about sixfold from 0.13 to 0.26 um. The
   NMOS stay at the minimum length, and the strength that a longer NMOS
   would give at slow is not needed for read access or write time.
-- PMOS off-current at fast falls with length above 0.3 um of width, and its
-  on-current at slow rises up to about 0.22 um. At 0.18 um a PMOS of
+- PMOS off-current at fast falls with length for widths of 0.3 um and
+  more, and PMOS on-current at slow rises up to about 0.22 um. At 0.18 um a PMOS of
   0.3 um width leaks 54% less at fast and drives 48% more at slow than at
   0.13 um. Longer PMOS gain little more at slow, lose drive at typical and
   fast, and add gate load on every select and word line, so 0.18 um is

@@ -100,7 +100,7 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN mean
 |---|---|
 | `xschem/` | Leaf cells: lucem_bit, lucem_mux2, lucem_latch, lucem_inv, lucem_inv_x4, lucem_nand2, lucem_nand3, lucem_nor2 |
 | `spice/` | Levels above the leaf cells: lucem_column, lucem_decoder, lucem_select, lucem_io, lucem |
-| `benches/` | ngspice decks, the Tcl generators of their pin sequences, and the tail command |
+| `benches/` | ngspice decks, the Tcl generators of their pin sequences, the tail and whole-memory commands, and the crossings and device-length scripts |
 | `measure/` | Read, write-time, lognormal-fit and model-header code used by the benches |
 | `tests/` | Unit tests of `measure/` (`tests/cases/` holds their inputs) and the planted fault |
 | `signoff/` | The configuration, the copy of the locked limits, and the pending list |
