@@ -3,6 +3,8 @@
 # they follow one another, and the four benches run side by side. Run
 # outside CI by make crossings.
 
+source [file join [file dirname [info script]] .. measure cli.tcl]
+
 proc fail {message} {
     puts stderr "crossings: $message"
     exit 1
@@ -54,9 +56,9 @@ set failures 0
 foreach {bench config options} $benches {
     foreach {crossing corner settings} $crossings {
         set path [file join $folder $bench.$crossing.log]
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
+        if {[catch {cli::read_text $path log} text]} {
+            fail $text
+        }
         set lines [lsearch -all -inline -regexp [split $text \n] "^($bench |row |SIGNOFF)"]
         if {[llength $lines] == 0} {
             set lines [list "no figures; see $path"]
@@ -66,9 +68,10 @@ foreach {bench config options} $benches {
             puts "    $line"
         }
     }
-    if {[file exists [file join $folder $bench.failed]]} {
+    set failed [file join $folder $bench.failed]
+    if {[file exists $failed]} {
         incr failures
-        puts "$bench failed at: [string map {\n { }} [string trim [exec cat [file join $folder $bench.failed]]]]"
+        puts "$bench failed at: [join [cli::read_text $failed "failure list"]]"
     }
 }
 exit [expr {$failures > 0}]

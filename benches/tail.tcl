@@ -2,6 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root measure lognormal.tcl]
 source [file join $root measure header.tcl]
 source [file join $root measure ngspice.tcl]
+source [file join $root measure cli.tcl]
 
 proc fail {message} {
     puts stderr "tail: $message"
@@ -34,9 +35,9 @@ foreach path [list $env(SIGNOFF_HEADER) $netlist] {
         fail "can't read $path"
     }
 }
-set handle [open $env(SIGNOFF_HEADER)]
-set header [read $handle]
-close $handle
+if {[catch {cli::read_text $env(SIGNOFF_HEADER) header} header]} {
+    fail $header
+}
 
 # NGSPICE START-UP
 set folder $env(SIGNOFF_DIR)
@@ -132,9 +133,7 @@ lappend lines "" "* ANALYSIS" \
     ".meas tran y_end find v(Y) at=${stop_ns}n" \
     ".end"
 
-set handle [open tail.sp w]
-puts $handle [join $lines \n]
-close $handle
+cli::write_text tail.sp [join $lines \n]
 
 # RUNS
 proc measure {text name} {
@@ -152,19 +151,14 @@ for {set seed 1} {$seed <= $seeds} {incr seed} {
     if {[catch {header::mismatch $header $seed} text]} {
         fail "header: $text"
     }
-    set handle [open tail_header.spice w]
-    puts $handle $text
-    close $handle
+    cli::write_text tail_header.spice $text
 
     set log [format tail_%03d.log $seed]
     set where "seed $seed ([file join $folder $log])"
     set failed [catch {exec -ignorestderr -- ngspice -b tail.sp -o $log > tail_ngspice.out} message]
-    if {![file readable $log]} {
+    if {[catch {cli::read_text $log log} text]} {
         fail "ngspice left no log at $where: $message"
     }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
 
     if {[regexp -nocase -line {^.*(error|non-existent|too small|aborted).*$} $text line]} {
         fail "ngspice reported \"[string trim $line]\" at $where"

@@ -10,9 +10,7 @@ proc fail {message} {
 
 proc Copy {path channel} {
     if {[file readable $path]} {
-        set handle [open $path]
-        fcopy $handle $channel
-        close $handle
+        puts -nonewline $channel [cli::read_text $path output]
     }
 }
 
@@ -74,37 +72,56 @@ proc Plain {value} {
     return $value
 }
 
-# Step settings in the order they are tried on a cycle that stopped. Each
-# sets chgtol and trtol over the configuration's own. trtol stays at 1: at
-# the default of 7 a long step at a write edge at fast was accepted with
-# every held cell of a column flipped (doc/failures.rst).
+# Step settings. Each sets chgtol and trtol over the configuration's own.
+# trtol stays at 1: at the default of 7 a long step at a write edge at fast
+# was accepted with every held cell of a column flipped (doc/failures.rst).
+# A setting with spacing has breakpoints at that spacing after each pin edge
+# (WCLK may have its own), for the corner's window or for a window in ns; a
+# setting with step has a maximum step over the whole run.
 set settings {
-    {name edge5 options "klu chgtol=1e-14 trtol=1" edge 5}
-    {name edge3 options "klu chgtol=1e-14 trtol=1" edge 3}
-    {name sparse5 options "sparse chgtol=1e-14 trtol=1" edge 5}
+    {name edge5 options "klu chgtol=1e-14 trtol=1" spacing {other 5} window corner}
+    {name clock3 options "klu chgtol=1e-14 trtol=1" spacing {WCLK 3 other 5} window corner}
+    {name edge3 options "klu chgtol=1e-14 trtol=1" spacing {other 3} window 100}
+    {name sparse5 options "sparse chgtol=1e-14 trtol=1" spacing {other 5} window 100}
     {name klu2 options "klu chgtol=1e-14 trtol=1" step 2}
-    {name tight options "klu chgtol=1e-16 trtol=1" edge 5}
+    {name tight options "klu chgtol=1e-16 trtol=1" spacing {other 5} window 100}
     {name step1 options "klu chgtol=1e-14 trtol=1" step 1}
     {name step05 options "klu chgtol=1e-14 trtol=1" step 0.5}
 }
-set edge_window_ns 100
 
-# Order of the settings at each corner, from the cycles that needed each.
-# At fast, 12 of the pattern's first 30 writes stopped at their WCLK rise
-# with the 5 ns bound and each passed with 3 ns, so 3 ns comes first there.
-# Every other corner ran the pattern through on 5 ns.
-set orders {
-    fast {edge3 edge5 sparse5 klu2 tight step1 step05}
+# WINDOW AND ORDER AT EACH CORNER
+# The window (ns after each edge's start and end) covers the edges where a
+# run stopped on a shorter one; the first setting is the cheapest that ran
+# the pattern's writes through. Counts in doc/failures.rst.
+set corners {
+    tt   {window 10 order {edge5 clock3 edge3 sparse5 klu2 tight step1 step05}}
+    slow {window 80 order {edge5 clock3 edge3 sparse5 klu2 tight step1 step05}}
+    fast {window 10 order {clock3 edge3 edge5 sparse5 klu2 tight step1 step05}}
+    sf   {window 40 order {clock3 edge3 edge5 sparse5 klu2 tight step1 step05}}
+    fs   {window 20 order {edge5 clock3 edge3 sparse5 klu2 tight step1 step05}}
 }
+
+# Idle stretches run at the print step, which is also the longest step. The
+# access and energy figures come from the steps near edges, and the state
+# at quiet moments from a table linearized at this step.
+set print_ns 250
 set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
-if {[dict exists $orders $corner]} {
-    set order [dict get $orders $corner]
-    set names [lmap setting $settings {dict get $setting name}]
-    if {[lsort $order] ne [lsort $names]} {
-        fail "the order at $corner must name each of $names once"
-    }
-    set settings [lmap name $order {lsearch -inline -index 1 $settings $name}]
+if {![dict exists $corners $corner]} {
+    fail "no step window and order for corner \"$corner\""
 }
+set order [dict get $corners $corner order]
+set names [lmap setting $settings {dict get $setting name}]
+if {[lsort $order] ne [lsort $names]} {
+    fail "the order at $corner must name each of $names once"
+}
+set cornerWindow [dict get $corners $corner window]
+set settings [lmap name $order {
+    set setting [lsearch -inline -index 1 $settings $name]
+    if {[dict exists $setting window] && [dict get $setting window] eq "corner"} {
+        dict set setting window $cornerWindow
+    }
+    set setting
+}]
 
 # ARGUMENTS
 # A pass of the pattern may write its figures to a file of their own, for
@@ -146,9 +163,7 @@ if {[catch {ngspice::enter $folder $env(PDK_ROOT)} message]} {
 }
 
 # MACRO IN ITS BENCH
-set handle [open [file join $root benches macro.sp]]
-set macro [string map [list {$ROOT} $root] [read $handle]]
-close $handle
+set macro [string map [list {$ROOT} $root] [cli::read_text [file join $root benches macro.sp] deck]]
 
 set waveVectors {v(a0) v(a1) v(a2) v(a3) v(re) i(vdd)}
 for {set bit 0} {$bit < 16} {incr bit} {
@@ -166,7 +181,7 @@ proc figure {line} {
 set attemptCount 0
 
 proc attempt {request} {
-    global settings edge_window_ns sequence macro waveVectors stateVectors vdd env attemptCount
+    global settings sequence macro waveVectors stateVectors vdd env attemptCount
 
     set start [dict get $request start]
     set stop [dict get $request stop]
@@ -179,18 +194,21 @@ proc attempt {request} {
     if {[dict exists $setting step]} {
         set maximum " 0 [dict get $setting step]n"
     } else {
-        set stepLines [segments::step_lines $sequence $start $stop [dict get $setting edge] $edge_window_ns]
+        set stepLines [segments::step_lines $sequence $start $stop [dict get $setting spacing] [dict get $setting window]]
     }
+    # On the smoke at tt the direct operating point from .ic failed after
+    # about 100 iterations, each about ten times a transient one, before
+    # dynamic gmin stepping found it, so noopiter goes straight to stepping.
     set lines [list \
         "* LUCEM whole memory from $start to $stop ns, setting [dict get $setting name]" \
         ".include [file normalize $env(SIGNOFF_HEADER)]" \
         ".include [file normalize $env(SIGNOFF_NETLIST)]" \
-        ".option [dict get $setting options]" \
+        ".option [dict get $setting options] noopiter" \
         $macro \
         "* PINS" {*}[segments::pwl_lines $sequence $start $stop] \
         "" "* STEP BOUND" {*}$stepLines \
         "" "* STATE" [segments::ic_line [dict get $request state]] \
-        "" ".tran 50n [format %.1f [expr {$stop - $start}]]n$maximum" \
+        "" ".tran ${::print_ns}n [format %.1f [expr {$stop - $start}]]n$maximum" \
         ".control" \
         "save [join $waveVectors] [join $stateVectors]" \
         "run" \
@@ -202,22 +220,10 @@ proc attempt {request} {
         "wrdata state.txt [join $stateVectors]" \
         ".endc" \
         ".end"]
-    set handle [open [file join $directory segment.sp] w]
-    puts $handle [join $lines \n]
-    close $handle
-
-    set log [file join $directory run.log]
-    file copy -force .spiceinit [file join $directory .spiceinit]
-    cd $directory
-    set failed [catch {exec -ignorestderr -- ngspice -b segment.sp -o run.log < /dev/null > ngspice.out 2>@1} message]
-    cd ..
     set where "attempt $directory ($start to $stop ns, [dict get $setting name])"
-    if {![file readable $log]} {
-        fail "ngspice left no log at $where: $message"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
+    file copy -force .spiceinit [file join $directory .spiceinit]
+
+    lassign [Run $directory $lines $where] failed message text
 
     if {[catch {segments::classify_log $text} status]} {
         fail "$status at $where"
@@ -246,6 +252,19 @@ proc attempt {request} {
         wave $wave state [list StateAt $stateTable $directory]]
 }
 
+# ngspice on the lines of a deck in the attempt's folder: its exit, message
+# and log
+proc Run {directory lines where} {
+    cli::write_text [file join $directory segment.sp] [join $lines \n]
+    cd $directory
+    set failed [catch {exec -ignorestderr -- ngspice -b segment.sp -o run.log < /dev/null > ngspice.out 2>@1} message]
+    cd ..
+    if {[catch {cli::read_text [file join $directory run.log] log} text]} {
+        fail "ngspice left no log at $where: $message"
+    }
+    return [list $failed $message $text]
+}
+
 # Rows after the last accepted time (s) are cut before reading, because a
 # linearized table runs on past a stop with values that mean nothing.
 proc ReadTable {path where {until {}}} {
@@ -253,9 +272,7 @@ proc ReadTable {path where {until {}}} {
         fail "no [file tail $path] from $where"
     }
     if {$until ne ""} {
-        set handle [open $path]
-        set lines [split [read $handle] \n]
-        close $handle
+        set lines [split [cli::read_text $path table] \n]
         set kept [list [lindex $lines 0]]
         foreach line [lrange $lines 1 end] {
             set t [lindex $line 0]
@@ -265,9 +282,7 @@ proc ReadTable {path where {until {}}} {
             lappend kept $line
         }
         set path $path.kept
-        set handle [open $path w]
-        puts $handle [join $kept \n]
-        close $handle
+        cli::write_text $path [join $kept \n]
     }
     if {[catch {waveform::read_table $path} table]} {
         fail "$where: $table"
@@ -360,7 +375,5 @@ puts stderr [format "wholememory: %s in %.0f s" $bench $seconds]
 if {$figureFile eq ""} {
     puts [join $figureLines \n]
 } else {
-    set handle [open $figureFile w]
-    puts $handle [join $figureLines \n]
-    close $handle
+    cli::write_text $figureFile [join $figureLines \n]
 }

@@ -6,7 +6,8 @@ and the plan to hand. Concrete cases were worked through it, and only faults
 that a case could show were kept. A second reading of the plan added two
 cases (S1 and S2). A reading of the first cut with runs on its netlists
 added F1 to F6, and a reading of the segmented whole-memory benches added
-G1 to G4. The table keeps each failing case, how serious it is, the fix,
+G1 to G4. A review of what CI may spend on a two-core machine added T1 and
+H1 to H5. The table keeps each failing case, how serious it is, the fix,
 and the run that covers it. No limit was eased for any of them.
 
 .. list-table::
@@ -197,3 +198,47 @@ and the run that covers it. No limit was eased for any of them.
      - Each pass adds 5, 1, 4 and 13, 9, 12, and the access of every flip
        read is printed (four a pass).
      - pattern bench, ``flip1_access_ns`` to ``flip8_access_ns``
+   * - T1
+     - CI pinned to two cores took 164 minutes against 120 allowed. The
+       pattern's breakpoint grids cost about four time points each however
+       quiet the memory is, fast ran 3 ns grids from both ends of every
+       ramp (1 and 2 ns apart), and every stop cost two ngspice starts.
+     - serious
+     - One grid an edge, a window and a settings order for each corner, 3 ns
+       after WCLK edges first at sf and fast, and the operating point
+       straight into gmin stepping (doc/failures.rst).
+     - two-core CI time and the cost table in the README
+   * - H1
+     - The two-core aim does not close with a 60 ns window alone; the
+       pattern stays near 370,000 iterations.
+     - serious
+     - Windows of 20 ns at tt, fast and fs and 40 ns at sf after each ramp,
+       and one grid a ramp, measured at every corner.
+     - two-core CI time and the cost table in the README
+   * - H2
+     - The later issues were not held to the two-core limit, and the
+       extracted column changes every event.
+     - moderate
+     - The two-core time is recorded at every landing, and the stops and
+       settings are counted again at each corner on the extracted column.
+     - two-core CI time in the README
+   * - H3
+     - Dropping reads beyond one a word would save the budget's gap and lose
+       the flip reads.
+     - serious
+     - The pattern's pin sequences and read schedules are left exactly as
+       they were, compared file by file with those of the earlier build.
+     - the timed reads and the four flip accesses printed at every corner
+   * - H4
+     - The plan both forbade and chose the tail for the model-moving fault.
+     - moderate
+     - The fault aims at the cheapest row that sees it, and its rerun is in
+       the budget.
+     - the budget in the plan, the fault's row once built
+   * - H5
+     - A two-CPU quota on a larger host would not show in the affinity, so
+       signoff would start every bench at once.
+     - none
+     - Not taken. CI runs on the session's own machine, whose cores are its
+       own, and ``taskset`` reproduces a two-core machine.
+     - none

@@ -207,3 +207,127 @@ gmin or source stepping completed, and still fails on one in the transient
 or one that stepping could not solve (``tests/segments.test.tcl``). Run
 again at that crossing alone with ``signoff sim`` (schematic), the smoke
 passed with 0 errors, and two of its cycles needed the 3 ns bound.
+
+CI over its two-core time
+-------------------------
+
+Pinned to two cores, ``.ci/run`` took 164 minutes, against 80 aimed and
+120 allowed. The pattern was most of it (534,174 iterations over five
+corners), and three causes kept it there.
+
+- Every breakpoint costs about four time points. ngspice returns to first
+  order after a breakpoint and cuts the next step to a tenth of the gap, so
+  a 5 ns grid costs about 16 points for each 20 ns of window, however quiet
+  the memory is. On the checkerboard pass at tt (60 ns window, 10,081
+  points), a read edge took 151 points, 91 of them in its first 40 ns, and
+  every edge spent about 35 points between 40 and 80 ns after its start on
+  the grid alone.
+- The grids came from both ends of each 20 ns ramp. At 3 ns they
+  interleave, so fast, which ran every edge on 3 ns, had breakpoints 1 and
+  2 ns apart for 120 ns after every edge (146,884 iterations against about
+  85,000 at tt).
+- A stop costs two ngspice starts (the stopped cycle alone, then the rest),
+  and a start costs about 50 s of netlist expansion and 80 to 130 s of
+  operating point from ``.ic`` (235 to 336 iterations of gmin stepping at
+  about 0.35 s each), about as much as 3,000 to 4,000 transient iterations.
+  At sf the inverse pass stopped at six WCLK rises.
+
+Fix. Each edge has one grid from its start to a window after its end, at a
+spacing for its pin (WCLK may have its own). The window and the order of
+the settings are set for each corner in ``benches/wholememory.tcl``, from
+the runs below. sf and fast take 3 ns after WCLK edges and 5 ns after the
+others first. The operating point goes straight to gmin stepping
+(``noopiter``), which every start from ``.ic`` needed anyway.
+
+The first 9 us of a pass (preset, idle, four writes) at each corner, by
+hand with ngspice outside CI (schematic). Window is the time past the end
+of each ramp with breakpoints. Spacing 5/3 is 5 ns, and 3 ns after WCLK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and pass
+     - Window
+     - Spacing
+     - Iterations
+     - Stops
+   * - tt, checkerboard
+     - 100
+     - 5
+     - 5,635
+     - 0
+   * - tt, checkerboard
+     - 40
+     - 5
+     - 4,435
+     - 0
+   * - tt, checkerboard
+     - 20
+     - 5
+     - 4,027
+     - 0
+   * - tt, checkerboard
+     - breakpoints for 10 ns of the ramp
+     - 5
+     - 
+     - at 1515.1 ns, inside the WCLK ramp
+   * - fs, checkerboard
+     - 40
+     - 5
+     - 4,194
+     - 0
+   * - fs, checkerboard
+     - 20
+     - 5
+     - 3,841
+     - 0
+   * - slow, checkerboard
+     - 100
+     - 5
+     - 5,283
+     - 0
+   * - slow, checkerboard
+     - 80
+     - 5
+     - 4,909
+     - 0
+   * - slow, checkerboard
+     - 40 and 60
+     - 5
+     - 
+     - at 3591.9 and 3591.5 ns, 92 ns after a WCLK rise
+   * - sf, inverse
+     - 100
+     - 5
+     - 
+     - at 5551.6 ns, 52 ns after a WCLK rise
+   * - sf, inverse
+     - 40
+     - 5
+     - 
+     - at 5551.6 ns
+   * - sf, inverse
+     - 40
+     - 5/3, two grids a ramp
+     - 5,401
+     - 0
+   * - sf, inverse
+     - 20
+     - 5/3, two grids a ramp
+     - 
+     - at 1550.4 ns, 50 ns after a WCLK rise
+   * - fast, checkerboard
+     - 100
+     - 3, two grids a ramp
+     - 10,419
+     - 0
+
+A bound that keeps the integration order was tried and dropped. XSPICE's
+triangle oscillator sets temporary breakpoints, which cut the step to land
+on them without the return to first order, so one driven to 5 ns or 2.5 ns
+periods inside each window bounds the step like a maximum step there. On
+the checkerboard pass at tt it stopped at 3013.7 and 7014.2 ns (5 ns) and
+13009.8 ns (2.5 ns), at address edges, with steps of under 1.5 ns. A 5 ns
+grid over the first 40 ns with that bound after it took 8,141 iterations
+on the first 9 us against 4,435 without it. The stop goes with the order
+and the Newton path, not with the step's length.

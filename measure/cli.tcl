@@ -1,5 +1,5 @@
 namespace eval ::cli {
-    namespace export arguments number decimal read_text records schedule
+    namespace export arguments number decimal read_text write_text records schedule
 }
 
 proc ::cli::number {text} {
@@ -22,6 +22,15 @@ proc ::cli::read_text {path noun} {
     set channel [open $path r]
     try {
         return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+proc ::cli::write_text {path text} {
+    set channel [open $path w]
+    try {
+        puts $channel $text
     } finally {
         close $channel
     }

@@ -155,22 +155,25 @@ proc ::segments::Rail {level} {
     return [expr {$level ? "{vdd}" : 0}]
 }
 
-# Breakpoints every step for a window after each pin edge, and at every quiet
-# moment, from a source that drives nothing. They bound the step where the
-# memory moves and leave idle stretches at the print step.
-proc ::segments::step_lines {sequence start stop step window} {
-    set times [list]
-    dict for {pin points} [dict get $sequence pins] {
-        foreach {t level} [lrange $points 2 end] {
-            if {$t >= $start && $t < $stop} {
-                lappend times [expr {$t - $start}]
-            }
-        }
-    }
+# Breakpoints at a spacing for each pin (a dict of pin name to spacing in
+# ns, with "other" for the rest) from the start of each of its edges until a
+# window after its end, and at every quiet moment, from a source that drives
+# nothing. They bound the step where the memory moves and leave idle
+# stretches at the print step. One grid runs from each edge's start, because
+# grids from both ends of a ramp interleave where the ramp is no whole number
+# of spacings, and cost a few steps for every breakpoint.
+proc ::segments::step_lines {sequence start stop spacing window} {
     set breaks {}
-    foreach edge [lsort -real -unique $times] {
-        for {set t $edge} {$t <= $edge + $window && $t < $stop - $start} {set t [expr {$t + $step}]} {
-            lappend breaks [format %.1f $t]
+    dict for {pin points} [dict get $sequence pins] {
+        set step [dict get $spacing [expr {[dict exists $spacing $pin] ? $pin : "other"}]]
+        foreach {from previous} [lrange $points 0 end-2] {to level} [lrange $points 2 end] {
+            if {$level == $previous || $to < $start || $from >= $stop} {
+                continue
+            }
+            set last [expr {min($to + $window, $stop) - $start}]
+            for {set t [expr {$from - $start}]} {$t <= $last} {set t [expr {$t + $step}]} {
+                lappend breaks [format %.1f $t]
+            }
         }
     }
     foreach moment [dict get $sequence quiet] {
@@ -181,7 +184,7 @@ proc ::segments::step_lines {sequence start stop step window} {
     set pairs {}
     set value 0
     foreach t [lsort -real -unique $breaks] {
-        if {$t <= 0} {
+        if {$t <= 0 || $t >= $stop - $start} {
             continue
         }
         lappend pairs "${t}n $value"
@@ -298,14 +301,16 @@ proc ::segments::classify_log {text} {
     # A singular matrix in the operating point is let through only where gmin
     # or source stepping then found it. At fs, 0.70 V, 70 C the first matrix
     # of a run from .ic is singular at a PSP noise node.
-    set operatingPoint [lindex [regexp -inline -nocase {^.*?(?=Initial Transient Solution|$)} $text] 0]
-    set solved [regexp -nocase {(gmin|source) stepping completed} $operatingPoint]
-    set inOperatingPoint 1
+    set lines [split $text \n]
+    set transient [lsearch -regexp -nocase $lines {Initial Transient Solution}]
+    if {$transient < 0} {
+        set transient [llength $lines]
+    }
+    set solved [expr {[lsearch -regexp -nocase [lrange $lines 0 $transient-1] {(gmin|source) stepping completed}] >= 0}]
 
-    foreach line [split $text \n] {
-        if {[regexp -nocase {Initial Transient Solution} $line]} {
-            set inOperatingPoint 0
-        }
+    set index 0
+    foreach line $lines {
+        set inOperatingPoint [expr {[incr index] <= $transient}]
         if {![regexp -nocase {error|fatal|non-existent|aborted|singular|undefined|unknown|not found|cannot|can't} $line]} {
             continue
         }

@@ -1,5 +1,4 @@
 source [file join [file dirname [file normalize [info script]]] waveform.tcl]
-source [file join [file dirname [file normalize [info script]]] cli.tcl]
 
 namespace eval ::writes {
     namespace export read_schedule judge report

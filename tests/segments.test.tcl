@@ -105,10 +105,24 @@ case segments.garbled_sequence_fails {
 
 case segments.breakpoints_follow_edges {
     set sequence [segments::read_sequence [short_sequence].sequence]
-    set lines [segments::step_lines $sequence 1000.0 3000.0 5 20]
+    set lines [segments::step_lines $sequence 1000.0 3000.0 {other 5} 20]
     set times [lmap {t v} [pwl_points [lindex $lines 0]] {set t}]
     # edges from 1000 ns (the segment start), 1500 and 2500 ns
     expect_equal [lrange $times 0 10] {0.0 5.0 10.0 15.0 20.0 25.0 30.0 35.0 40.0 500.0 505.0} breakpoints
+}
+
+case segments.clock_edges_take_their_own_spacing {
+    set sequence [segments::read_sequence [short_sequence].sequence]
+    set lines [segments::step_lines $sequence 1000.0 3000.0 {WCLK 3 other 5} 10]
+    set times [lmap {t v} [pwl_points [lindex $lines 0]] {set t}]
+    # one grid a ramp: address and data from 1000 ns, WCLK from 1500 ns, each
+    # to 10 ns past the ramp's end
+    expect_equal [lrange $times 0 18] {0.0 5.0 10.0 15.0 20.0 25.0 30.0 500.0 503.0 506.0 509.0 512.0 515.0 518.0 521.0 524.0 527.0 530.0 1500.0} breakpoints
+}
+
+case segments.spacing_without_other_fails {
+    set sequence [segments::read_sequence [short_sequence].sequence]
+    expect_error {*other*} {segments::step_lines $sequence 1000.0 3000.0 {WCLK 3} 10}
 }
 
 # STATE
@@ -193,6 +207,12 @@ case segments.singular_matrix_in_the_transient_fails {
     set text "Note: Dynamic gmin stepping completed\nInitial Transient Solution\n"
     append text "Warning: singular matrix:  check node n.x1.xmpb.nsg13_lv_pmos#NOI\nTransient iterations = 12\n"
     expect_error {*singular matrix*} {segments::classify_log $text}
+}
+
+case segments.singular_start_solved_by_source_stepping_completes {
+    set text "Warning: singular matrix:  check node n.x1.xmpb.nsg13_lv_pmos#NOI\nNote: Starting source stepping\n"
+    append text "Note: Source stepping completed\nInitial Transient Solution\nTransient iterations = 12\n"
+    expect_equal [segments::classify_log $text] completed status
 }
 
 # CHAIN

@@ -1,6 +1,6 @@
 # LUCEM
 
-LUCEM is a 16-word by 16-bit register memory for an IHP SG13G2 wearable chip. It runs from the logic supply alone, 0.55 to 0.70 V over 0 to 70 C, and is built only from sg13_lv MOS as fully static CMOS. Every bit is a latch with a transmission-gate input, and every bit is read through its own four-level tree of 2:1 transmission-gate muxes. The select of each tree level is held in a small latch that opens only while its mux is on the addressed path, so a read switches four muxes in each bit and nothing else. Every NMOS is 0.13 um long, where the kit's devices leak least at fast, and every PMOS 0.18 um, where they leak less at fast and drive more at slow (`doc/device_lengths.rst`).
+LUCEM is a 16-word by 16-bit register memory for an IHP SG13G2 wearable chip. It runs from the logic supply alone, 0.55 to 0.70 V over 0 to 70 C, and is built only from sg13_lv MOS as fully static CMOS. Every bit is a latch with a transmission-gate input, and every bit is read through its own four-level tree of 2:1 transmission-gate muxes. The select of each tree level is held in a small latch that opens only while its mux is on the addressed path, so a read switches four muxes in each bit and nothing else. Every NMOS is 0.13 um long, where the kit's devices leak least at fast, and every PMOS 0.18 um, where they leak less at fast and drive more at slow (`doc/device_lengths.rst`). LUCEM has no feedback amplifier and no self-biased block, so no stability or start-up row applies to it.
 
 ```
    A[3:0] ---> input buffers ---> predecoder A (a1 a0) ---> pa_n[3:0] --+--> word gates x16 --> WWL/WWLB[15:0]
