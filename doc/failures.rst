@@ -235,9 +235,12 @@ corners), and three causes kept it there.
 Fix. Each edge has one grid from its start to a window after its end, at a
 spacing for its pin (WCLK may have its own). The window and the order of
 the settings are set for each corner in ``benches/wholememory.tcl``, from
-the runs below. sf and fast take 3 ns after WCLK edges and 5 ns after the
-others first. The operating point goes straight to gmin stepping
-(``noopiter``), which every start from ``.ic`` needed anyway.
+the runs below: 10 ns at tt and fast, 20 ns at fs, 40 ns at sf and 80 ns
+at slow. sf and fast take 3 ns after WCLK edges and 5 ns after the others
+first. Idle stretches run at a 250 ns print step in place of 50 ns, which
+leaves the grid at each edge as it was. The operating point goes straight
+to dynamic gmin stepping (``noopiter``), which the smoke's start at tt
+reached only after about 100 failed direct iterations.
 
 The first 9 us of a pass (preset, idle, four writes) at each corner, by
 hand with ngspice outside CI (schematic). Window is the time past the end
@@ -267,10 +270,15 @@ of each ramp with breakpoints. Spacing 5/3 is 5 ns, and 3 ns after WCLK.
      - 4,027
      - 0
    * - tt, checkerboard
-     - breakpoints for 10 ns of the ramp
+     - 10, with no breakpoint from 10 to 20 ns of each ramp
      - 5
      - 
      - at 1515.1 ns, inside the WCLK ramp
+   * - tt, checkerboard
+     - 20, 250 ns print step
+     - 5
+     - 3,838
+     - 0
    * - fs, checkerboard
      - 40
      - 5
@@ -331,3 +339,62 @@ the checkerboard pass at tt it stopped at 3013.7 and 7014.2 ns (5 ns) and
 grid over the first 40 ns with that bound after it took 8,141 iterations
 on the first 9 us against 4,435 without it. The stop goes with the order
 and the Newton path, not with the step's length.
+
+Both passes of the pattern with the windows of the first cut of this fix
+(20 ns at tt and fast, 40 ns at sf and fs, 100 ns at slow, 50 ns print
+step), by hand with the pattern command outside CI (schematic). Errors and
+worst access were those of the CI of 426d923 at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Checkerboard pass
+     - Inverse pass
+     - Both, before
+     - Stops
+     - Worst access
+   * - tt
+     - 32,164
+     - 32,747
+     - 85,871
+     - 0
+     - 17.3 ns
+   * - slow
+     - 40,938
+     - 41,424
+     - 82,362
+     - 0
+     - 101.4 ns
+   * - fast
+     - 34,530
+     - 34,834
+     - 146,884
+     - 0
+     - 5.6 ns
+   * - sf
+     - 36,957
+     - 37,532
+     - 134,132
+     - 0
+     - 46.0 ns
+   * - fs
+     - 34,385
+     - 34,943
+     - 84,925
+     - 0
+     - 33.9 ns
+
+With the windows now set (10 ns at tt and fast, 20 ns at fs, 40 ns at sf,
+80 ns at slow, 250 ns print step) the pattern took 329,925 iterations over
+the five corners in the two-core run of 5bda949, with no stop and the same
+errors and accesses (README, Results). That run still needs about 190
+minutes on two cores of this machine, where a whole-memory iteration costs
+35 to 40 ms, so the two-core time stays open.
+
+An operating point by source stepping was tried and dropped. It took 80
+iterations where gmin stepping took 235, but ngspice leaves the diagonal
+conductance of its last step (1e-12 S on every node) in the matrix for the
+whole transient. Standby at fast read 0.57439 uA against 0.57216 uA from
+the same operating point reached by gmin stepping, 2.2 nA more, as
+1e-12 S on each of a few thousand nodes would draw.

@@ -34,39 +34,39 @@ A, DIN and WE change at the start of the 2 us write cycle with WCLK low, and WCL
 
 ## Results
 
-The whole-memory rows are held by `signoff run signoff/lucem.toml` and the read-tree tail by `signoff run signoff/lucem_column.toml`. The figures below are from the schematic (leaf cells netlisted from xschem, levels above in SPICE, estimated wire loads), and every one comes from `.ci/run` on a clean clone of commit 426d923 (exit 0, SIGNOFF OPEN for both configurations). Margin is the share of the limit left over. Rows that are not met or not run stand in `signoff/pending` with their reasons.
+The whole-memory rows are held by `signoff run signoff/lucem.toml` and the read-tree tail by `signoff run signoff/lucem_column.toml`. The figures below are from the schematic (leaf cells netlisted from xschem, levels above in SPICE, estimated wire loads), and every one comes from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5bda949 with an empty HOME (the column configuration ended in SIGNOFF OPEN; the whole memory's run was still in the write bench when these figures were taken, see CI below). Margin is the share of the limit left over. Rows that are not met or not run stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Corner | Figure | Margin | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typical | 0 errors | tt | 0 errors, slowest read 17.7 ns | met | schematic | CI of 426d923 (smoke) |
-| checkerboard | 0 errors | tt, slow, fast, sf, fs | 0 errors at each | met | schematic | CI of 426d923 (pattern) |
-| read_access | 500 ns | slow | 101.4 ns | 80% | schematic | CI of 426d923 (pattern) |
-| read_tail | 800 ns at 5 sigma | slow | 106.3 ns | 87% | schematic | CI of 426d923 (tail, 200 seeds, 427,272 iterations) |
+| function_typical | 0 errors | tt | 0 errors, slowest read 17.7 ns | met | schematic | CI of 5bda949 (smoke) |
+| checkerboard | 0 errors | tt, slow, fast, sf, fs | 0 errors at each | met | schematic | CI of 5bda949 (pattern) |
+| read_access | 500 ns | slow | 101.5 ns | 80% | schematic | CI of 5bda949 (pattern) |
+| read_tail | 800 ns at 5 sigma | slow | 106.3 ns | 87% | schematic | CI of 5bda949 (tail, 200 seeds) |
 | read_tail_fit | 0.5 sigma | slow | 0.205 | 59% | schematic | same run |
-| write_swing | 400 ns, 200 samples | slow | 203.9 ns | 49% | schematic | CI of 426d923 (write) |
-| read_energy | 1000 fJ (stretch 500 fJ) | tt | 190.6 fJ | 81% (stretch 62%) | schematic | CI of 426d923 (power) |
+| write_swing | 400 ns, 200 samples | slow | 203.9 ns | 49% | schematic | CI of 426d923 (write; the bench is unchanged since) |
+| read_energy | 1000 fJ (stretch 500 fJ) | tt | 190.5 fJ | 81% (stretch 62%) | schematic | CI of 5bda949 (power) |
 | average_power | 2 uW | tt | 0.102 uW (no test controller yet) | 95% | schematic | same run |
-| standby | 1.5 uA | fast | 0.572 uA | 62% | schematic | CI of 426d923 (standby) |
+| standby | 1.5 uA | fast | 0.572 uA | 62% | schematic | CI of 5bda949 (standby) |
 | model_agreement, bist_* | | | not built | | | |
 
-The planted fault `word_gate_swap` (word 6's gate on word 9's lines) was caught in the same run by function_typical, with 16 errors at tt.
+The planted fault `word_gate_swap` (word 6's gate on word 9's lines) had not been rerun in the two-core run when these figures were taken. In the CI of 426d923 it was caught by function_typical, with 16 errors at tt.
 
-Each whole-memory bench runs its pin sequence in segments and retries a cycle that stops with the next step setting (`doc/failures.rst`). Its cost in the same run:
+Each whole-memory bench runs its pin sequence in segments and retries a cycle that stops with the next step setting. The step is bounded by breakpoints from the start of each pin edge to a window after its end, set for each corner (`doc/failures.rst`). The cost of each bench in the same run, with its time under the load of the two-core run:
 
-| Bench | Corner | Worst access | Iterations | Stopped cycles | Time under CI load |
-|---|---|---|---|---|---|
-| pattern | tt | 17.3 ns | 85,871 | 0 | 34 min |
-| pattern | slow | 101.4 ns | 82,362 | 0 | 34 min |
-| pattern | fast | 5.5 ns | 146,884 | 0 (3 ns bound first) | 47 min |
-| pattern | sf | 46.0 ns | 134,132 | 8, each passed on the 3 ns bound | 51 min |
-| pattern | fs | 33.9 ns | 84,925 | 0 | 34 min |
-| smoke | tt | 17.7 ns | 9,727 | 0 | 9 min |
-| power | tt | 17.0 ns | 7,021 | 0 | 7 min |
-| standby | fast | | 348 | 0 (3 ns bound first) | 3 min |
+| Bench | Corner | Window | First setting | Worst access | Iterations | Stopped attempts | Iterations in the CI of 426d923 | Time |
+|---|---|---|---|---|---|---|---|---|
+| pattern | tt | 10 ns | edge5 | 17.3 ns | 58,860 | 0 | 85,871 | 56 min |
+| pattern | slow | 80 ns | edge5 | 101.5 ns | 75,039 | 0 | 82,362 | 73 min |
+| pattern | fast | 10 ns | clock3 | 5.6 ns | 63,013 | 0 | 146,884 | 50 min |
+| pattern | sf | 40 ns | clock3 | 46.0 ns | 71,674 | 0 | 134,132 | 55 min |
+| pattern | fs | 20 ns | edge5 | 33.9 ns | 61,339 | 0 | 84,925 | 38 min |
+| smoke | tt | 10 ns | edge5 | 17.7 ns | 6,594 | 0 | 9,727 | 5 min |
+| power | tt | 10 ns | edge5 | 17.0 ns | 5,061 | 0 | 7,021 | 10 min |
+| standby | fast | 10 ns | clock3 |  | 232 | 0 | 348 | 3 min |
 
-Every pattern corner is over the 65,000 iterations of its budget. At fast, where 12 of the first 30 writes stopped on the 5 ns bound, the 3 ns bound comes first. At sf a stop costs about 6,500 iterations (the inverse pass took 80,954 with 6 stops, the checkerboard pass 53,178 with 2, against about 42,000 for a pass with none at tt, slow and fs). From the fast corner's passes (`doc/failures.rst`) we estimate that the 3 ns bound first would cost about as much at sf over every cycle, so the 5 ns bound stays first there. That order was not run at sf. A read that keeps its data counts as timed only where a DOUT glitch crosses VDD/2, so the pattern times 50 reads at tt, fast and fs and 48 at slow and sf.
+No cycle stopped at any corner, so every cycle ran on the corner's first setting. Accesses are within 0.2% of the CI of 426d923, and the pattern read no bit wrong. The pattern took 329,925 iterations over five corners against 534,174 in the CI of 426d923 and about 300,000 in the plan's budget. Its pin sequences and read schedules are the same files as those of 09d30c9, byte for byte, and every corner still prints its timed reads (50, or 48 at slow and sf) and all four flip accesses of each pass.
 
-Each block's shortest bench was also run once at the crossings of the supply and temperature ranges (`make crossings`, outside CI). Every block worked there, and the figures are in `doc/crossings.rst`.
+Each block's shortest bench was also run once at the crossings of the supply and temperature ranges (`make crossings`, outside CI) on the design of 426d923, with the step settings of that commit. Every block worked there, and the figures are in `doc/crossings.rst`. The crossings have not been run again with the per-corner windows.
 
 ## Commands
 
@@ -110,4 +110,12 @@ The stimulus files in `build/benches/` are generated by `benches/*.tcl` through 
 
 ## CI
 
-CI runs both configurations side by side. On a clean clone of 426d923 all of `.ci/run` took 55 minutes, the whole memory's sign-off 51 minutes (3,068 s) and the column's 25 minutes (1,521 s). CI aims at 30 minutes and is over it because of the pattern. Each Newton iteration of the whole memory costs about 20 ms on one thread alone and 38 to 47 ms under CI load, and each pass of the pattern needs 41,000 to 81,000 of them. The ten passes (two at each of five corners) run at once, each in its own ngspice run, and the slowest, the inverse pass at sf, held the sign-off. Each bench's `minutes` is two to three times its time under CI load in that run.
+CI runs both configurations side by side, and the pattern runs its two passes side by side, so a two-core machine holds about five ngspice runs at once. CI may get two cores and has 120 minutes; pinned to two cores it aims at 80 minutes and must never pass 100.
+
+| Run | Cores | Time | CPU time (user) | Whole memory | Column |
+|---|---|---|---|---|---|
+| `.ci/run` of 5bda949, clean clone, empty HOME, three short bench runs on other cores for its first 10 minutes | 2 (`taskset -c 0,1`) | over 150 min (unfinished, see below) | not read | over 9,000 s | 4,646 s |
+| `.ci/run` of 09d30c9, other six cores busy | 2 | 164 min | 322 min | | |
+| `.ci/run` of 09d30c9 (landing) | 8 | 58 min | not measured | 3,188 s | 1,580 s |
+
+The two-core run of 5bda949 is over the 100 minutes that CI must keep. It started at 15:08 and at 150 minutes had finished the unit tests, the tail, and the pattern, power, standby and smoke at all their corners, with the write bench at its 26th of 200 samples (about 5 minutes for 25 samples) and the planted fault's rerun still to come, so the run needs about 190 minutes in all. Its end, exit status and CPU time were not read before these notes were written. The eight-core time of 5bda949 was not measured here. The iteration counts fell by 38% on the pattern, but a whole-memory iteration costs about 35 to 40 ms on this machine with every run sharing two cores, against the 20 ms on which the plan's budget of 165 core-minutes rests, and each start of a whole-memory run spends about 30 s expanding the netlist and about 80 s on its operating point. The tail's 200 seeds took 77 minutes of that run beside the pattern. `ci_two_cores` in `signoff/pending` keeps the measured time. Each bench's `minutes` is two to four times its time in the two-core run.
