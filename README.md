@@ -34,7 +34,7 @@ A, DIN and WE change at the start of the 2 us write cycle with WCLK low, and WCL
 
 ## Results
 
-The whole-memory rows are held by `signoff run signoff/lucem.toml` and the read-tree tail by `signoff run signoff/lucem_column.toml`. The figures below are from the schematic (leaf cells netlisted from xschem, levels above in SPICE, estimated wire loads), and every one comes from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5bda949 with an empty HOME (the column configuration ended in SIGNOFF OPEN; the whole memory's run was still in the write bench when these figures were taken, see CI below). Margin is the share of the limit left over. Rows that are not met or not run stand in `signoff/pending` with their reasons.
+The whole-memory rows are held by `signoff run signoff/lucem.toml` and the read-tree tail by `signoff run signoff/lucem_column.toml`. The figures below are from the schematic (leaf cells netlisted from xschem, levels above in SPICE, estimated wire loads), and each comes from the run named in its row, most from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5bda949 with an empty HOME (the column configuration ended in SIGNOFF OPEN; the whole memory's run was still in the write bench when these figures were taken, see CI below). Margin is the share of the limit left over. Rows that are not met or not run stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Corner | Figure | Margin | Source | Run |
 |---|---|---|---|---|---|---|
