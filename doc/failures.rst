@@ -212,7 +212,7 @@ CI over its two-core time
 -------------------------
 
 Pinned to two cores, ``.ci/run`` took 164 minutes, against 80 aimed and
-120 allowed. The pattern was most of it (534,174 iterations over five
+100 at most. The pattern was most of it (534,174 iterations over five
 corners), and three causes kept it there.
 
 - Every breakpoint costs about four time points. ngspice returns to first
@@ -227,7 +227,7 @@ corners), and three causes kept it there.
   2 ns apart for 120 ns after every edge (146,884 iterations against about
   85,000 at tt).
 - A stop costs two ngspice starts (the stopped cycle alone, then the rest),
-  and a start costs about 50 s of netlist expansion and 80 to 130 s of
+  and a start costs 15 to 50 s of netlist expansion and 80 to 130 s of
   operating point from ``.ic`` (235 to 336 iterations of gmin stepping at
   about 0.35 s each), about as much as 3,000 to 4,000 transient iterations.
   At sf the inverse pass stopped at six WCLK rises.
@@ -337,13 +337,14 @@ periods inside each window bounds the step like a maximum step there. On
 the checkerboard pass at tt it stopped at 3013.7 and 7014.2 ns (5 ns) and
 13009.8 ns (2.5 ns), at address edges, with steps of under 1.5 ns. A 5 ns
 grid over the first 40 ns with that bound after it took 8,141 iterations
-on the first 9 us against 4,435 without it. The stop goes with the order
-and the Newton path, not with the step's length.
+on the first 9 us against 4,435 without it. So the step's length alone
+does not keep the run from stopping.
 
 Both passes of the pattern with the windows of the first cut of this fix
 (20 ns at tt and fast, 40 ns at sf and fs, 100 ns at slow, 50 ns print
-step), by hand with the pattern command outside CI (schematic). Errors and
-worst access were those of the CI of 426d923 at every corner.
+step), by hand with the pattern command outside CI (schematic). No bit was
+read wrong, and the worst access was within 2% of the CI of 426d923 at
+every corner.
 
 .. list-table::
    :header-rows: 1
@@ -387,8 +388,8 @@ worst access were those of the CI of 426d923 at every corner.
 
 With the windows now set (10 ns at tt and fast, 20 ns at fs, 40 ns at sf,
 80 ns at slow, 250 ns print step) the pattern took 329,925 iterations over
-the five corners in the two-core run of 5bda949, with no stop and the same
-errors and accesses (README, Results). That run still needs about 190
+the five corners in the two-core run of 5bda949, with no stop, no bit read
+wrong and accesses within 2% of the CI of 426d923 (README, Results). That run still needs about 190
 minutes on two cores of this machine, where a whole-memory iteration costs
 35 to 40 ms, so the two-core time stays open.
 

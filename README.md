@@ -64,7 +64,7 @@ Each whole-memory bench runs its pin sequence in segments and retries a cycle th
 | power | tt | 10 ns | edge5 | 17.0 ns | 5,061 | 0 | 7,021 | 10 min |
 | standby | fast | 10 ns | clock3 |  | 232 | 0 | 348 | 3 min |
 
-No cycle stopped at any corner, so every cycle ran on the corner's first setting. Accesses are within 0.2% of the CI of 426d923, and the pattern read no bit wrong. The pattern took 329,925 iterations over five corners against 534,174 in the CI of 426d923 and about 300,000 in the plan's budget. Its pin sequences and read schedules are the same files as those of 09d30c9, byte for byte, and every corner still prints its timed reads (50, or 48 at slow and sf) and all four flip accesses of each pass.
+No cycle stopped at any corner, so every cycle ran on the corner's first setting. Accesses are within 2% of the CI of 426d923, and the pattern read no bit wrong. The pattern took 329,925 iterations over five corners against 534,174 in the CI of 426d923 and about 300,000 in the plan's budget. Its pin sequences and read schedules are the same files as those of 09d30c9, byte for byte, and every corner still prints its timed reads (50, or 48 at slow and sf) and all four flip accesses of each pass.
 
 Each block's shortest bench was also run once at the crossings of the supply and temperature ranges (`make crossings`, outside CI) on the design of 426d923, with the step settings of that commit. Every block worked there, and the figures are in `doc/crossings.rst`. The crossings have not been run again with the per-corner windows.
 
