@@ -212,8 +212,10 @@ and the run that covers it. No limit was eased for any of them.
      - The two-core aim does not close with a 60 ns window alone; the
        pattern stays near 370,000 iterations.
      - serious
-     - Windows of 20 ns at tt, fast and fs and 40 ns at sf after each ramp,
-       and one grid a ramp, measured at every corner.
+     - Windows of 10 ns at tt and fast, 20 ns at fs, 40 ns at sf and 80 ns
+       at slow after each ramp, one grid a ramp, and a 250 ns print step:
+       329,925 iterations. The two-core time is still over 100 minutes on
+       this machine, so the row ``ci_two_cores`` stays open.
      - two-core CI time and the cost table in the README
    * - H2
      - The later issues were not held to the two-core limit, and the
