@@ -3,7 +3,7 @@
 # to 0 or 1 keeps a0 in the latch of mux 2 (words 4, 5) or mux 6 (words 12,
 # 13), so the read after it must flip that select. Each pass is a sequence
 # of its own, so the two run side by side; the inverse pass starts from the
-# checkerboard by .ic and writes its inverse over it, every bit flipping.
+# checkerboard as a preset and writes its inverse over it, every bit flipping.
 #
 #   tclsh benches/pattern.tcl STEM checkerboard|inverse
 

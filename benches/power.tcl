@@ -1,4 +1,4 @@
-# Power sequence: random contents set by .ic and eight reads of random
+# Power sequence: random contents as a preset and eight reads of random
 # addresses at the 2 us cycle, from a fixed seed, then a quiet stretch for
 # the standby share of the same interval.
 

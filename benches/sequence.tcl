@@ -99,7 +99,7 @@ proc sequence::rest {} {
     }
 }
 
-# Storage and select-latch state set by .ic at a quiet moment: 16 words, and
+# Storage and select-latch state preset at a quiet moment: 16 words, and
 # the 15 held selects as bits q1_0..q1_7, q2_0..q2_3, q3_0, q3_1, q4.
 proc sequence::preset {words selects} {
     variable now

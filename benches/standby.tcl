@@ -1,4 +1,4 @@
-# Standby sequence: two stored states set by .ic, each held with WCLK and
+# Standby sequence: two stored states as presets, each held with WCLK and
 # RE low and DIN at 0xFFFF. State one has every word 0x0000, so every write
 # gate leaks. State two is the checkerboard with the held selects
 # alternating at every level, so every mux has unequal inputs.

@@ -75,18 +75,23 @@ proc Plain {value} {
 # Step settings. Each sets chgtol and trtol over the configuration's own.
 # trtol stays at 1: at the default of 7 a long step at a write edge at fast
 # was accepted with every held cell of a column flipped (doc/failures.rst).
+# Trapezoidal integration takes 9 to 21% fewer iterations than gear on the
+# same grid, but at sf it stopped at four write cycles of the inverse pass,
+# so sf starts on gear (doc/failures.rst).
 # A setting with spacing has breakpoints at that spacing after each pin edge
 # (WCLK may have its own), for the corner's window or for a window in ns; a
 # setting with step has a maximum step over the whole run.
 set settings {
-    {name edge5 options "klu chgtol=1e-14 trtol=1" spacing {other 5} window corner}
-    {name clock3 options "klu chgtol=1e-14 trtol=1" spacing {WCLK 3 other 5} window corner}
-    {name edge3 options "klu chgtol=1e-14 trtol=1" spacing {other 3} window 100}
-    {name sparse5 options "sparse chgtol=1e-14 trtol=1" spacing {other 5} window 100}
-    {name klu2 options "klu chgtol=1e-14 trtol=1" step 2}
-    {name tight options "klu chgtol=1e-16 trtol=1" spacing {other 5} window 100}
-    {name step1 options "klu chgtol=1e-14 trtol=1" step 1}
-    {name step05 options "klu chgtol=1e-14 trtol=1" step 0.5}
+    {name trap5 options "klu chgtol=1e-14 trtol=1 method=trap" spacing {other 5} window corner}
+    {name trapclock3 options "klu chgtol=1e-14 trtol=1 method=trap" spacing {WCLK 3 other 5} window corner}
+    {name edge5 options "klu chgtol=1e-14 trtol=1 method=gear" spacing {other 5} window corner}
+    {name clock3 options "klu chgtol=1e-14 trtol=1 method=gear" spacing {WCLK 3 other 5} window corner}
+    {name edge3 options "klu chgtol=1e-14 trtol=1 method=gear" spacing {other 3} window 100}
+    {name sparse5 options "sparse chgtol=1e-14 trtol=1 method=gear" spacing {other 5} window 100}
+    {name klu2 options "klu chgtol=1e-14 trtol=1 method=gear" step 2}
+    {name tight options "klu chgtol=1e-16 trtol=1 method=gear" spacing {other 5} window 100}
+    {name step1 options "klu chgtol=1e-14 trtol=1 method=gear" step 1}
+    {name step05 options "klu chgtol=1e-14 trtol=1 method=gear" step 0.5}
 }
 
 # WINDOW AND ORDER AT EACH CORNER
@@ -94,11 +99,11 @@ set settings {
 # run stopped on a shorter one; the first setting is the cheapest that ran
 # the pattern's writes through. Counts in doc/failures.rst.
 set corners {
-    tt   {window 10 order {edge5 clock3 edge3 sparse5 klu2 tight step1 step05}}
-    slow {window 80 order {edge5 clock3 edge3 sparse5 klu2 tight step1 step05}}
-    fast {window 10 order {clock3 edge3 edge5 sparse5 klu2 tight step1 step05}}
-    sf   {window 40 order {clock3 edge3 edge5 sparse5 klu2 tight step1 step05}}
-    fs   {window 20 order {edge5 clock3 edge3 sparse5 klu2 tight step1 step05}}
+    tt   {window 10 order {trap5 edge5 clock3 edge3 sparse5 klu2 tight step1 step05 trapclock3}}
+    slow {window {WCLK 80 other 20} order {trap5 edge5 clock3 edge3 sparse5 klu2 tight step1 step05 trapclock3}}
+    fast {window 10 order {trapclock3 clock3 edge3 edge5 sparse5 klu2 tight step1 step05 trap5}}
+    sf   {window {WCLK 40 other 10} order {clock3 edge3 edge5 sparse5 klu2 tight step1 step05 trapclock3 trap5}}
+    fs   {window 20 order {trap5 edge5 clock3 edge3 sparse5 klu2 tight step1 step05 trapclock3}}
 }
 
 # Idle stretches run at the print step, which is also the longest step. The
@@ -196,9 +201,9 @@ proc attempt {request} {
     } else {
         set stepLines [segments::step_lines $sequence $start $stop [dict get $setting spacing] [dict get $setting window]]
     }
-    # On the smoke at tt the direct operating point from .ic failed after
-    # about 100 iterations, each about ten times a transient one, before
-    # dynamic gmin stepping found it, so noopiter goes straight to stepping.
+    # On the smoke at tt the direct operating point from the stored state
+    # (then set by .ic) failed after about 100 iterations before dynamic gmin
+    # stepping found it, so noopiter goes straight to stepping.
     set lines [list \
         "* LUCEM whole memory from $start to $stop ns, setting [dict get $setting name]" \
         ".include [file normalize $env(SIGNOFF_HEADER)]" \
@@ -207,7 +212,7 @@ proc attempt {request} {
         $macro \
         "* PINS" {*}[segments::pwl_lines $sequence $start $stop] \
         "" "* STEP BOUND" {*}$stepLines \
-        "" "* STATE" [segments::ic_line [dict get $request state]] \
+        "" "* STATE" {*}[segments::hold_lines [dict get $request state]] \
         "" ".tran ${::print_ns}n [format %.1f [expr {$stop - $start}]]n$maximum" \
         ".control" \
         "save [join $waveVectors] [join $stateVectors]" \

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
 
 * PINS
-vsource_wclk source_wclk 0 pwl(0 0 500n 0 520n {vdd} 1500n {vdd} 1520n 0 2500n 0 2520n {vdd} 3500n {vdd} 3520n 0)
+vsource_wclk source_wclk 0 pwl(0 0 500n 0 520n {vdd} 1500n {vdd} 1520n 0 2500n 0 2520n {vdd})
 xdrive1_wclk drive_wclk source_wclk vdrive 0 sg13g2_inv_1
 xdrive2_wclk wclk drive_wclk vdrive 0 sg13g2_inv_2
 vsource_we source_we 0 {vdd}
@@ -187,7 +187,12 @@ cd15 d15 0 6f
 .ic v(xcell1_0.s)=0 v(xcell2_0.s)=0 v(xcell3_0.s)=0 v(xcell4_0.s)=0 v(xcell5_0.s)=0 v(xcell6_0.s)=0 v(xcell7_0.s)=0
 .ic v(xcell8_0.s)=0 v(xcell9_0.s)=0 v(xcell10_0.s)=0 v(xcell11_0.s)=0 v(xcell12_0.s)=0 v(xcell13_0.s)=0 v(xcell14_0.s)=0 v(xcell15_0.s)=0
 
-.tran 20n 4u
+* chgtol 3e-16 over the configuration's 1e-16: each write within 0.1 ns
+* at two thirds of the iterations. 1e-15 stopped 1 of 200 samples and 1e-14
+* 6 of 49, after a WCLK rise (doc/failures.rst).
+* The run ends 500 ns after the second WCLK rise, past the 400 ns limit.
+.option chgtol=3e-16
+.tran 20n 3u
 
 .control
 save v(wclk) v(xcell0_0.s) v(xcell0_1.s) v(xcell0_2.s) v(xcell0_3.s) v(xcell0_4.s) v(xcell0_5.s) v(xcell0_6.s) v(xcell0_7.s) v(xcell0_8.s) v(xcell0_9.s) v(xcell0_10.s) v(xcell0_11.s) v(xcell0_12.s) v(xcell0_13.s) v(xcell0_14.s) v(xcell0_15.s)

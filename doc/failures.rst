@@ -399,3 +399,206 @@ conductance of its last step (1e-12 S on every node) in the matrix for the
 whole transient. Standby at fast read 0.57439 uA against 0.57216 uA from
 the same operating point reached by gmin stepping, 2.2 nA more, as
 1e-12 S on each of a few thousand nodes would draw.
+
+Operating point from .ic at 0.2 s an iteration
+----------------------------------------------
+
+Each start of a whole-memory run spent 30 s alone and up to 80 s under the
+two-core load on its operating point, at about 0.26 s an iteration against
+0.035 s for a transient iteration of the same circuit. A profile of a start
+at tt (perf, schematic) put more than a third of its time in one loop of
+ngspice itself and 12% in the PSP model. At every operating-point
+iteration ngspice zeroes the matrix row of each ``.ic`` node, looking up
+every node of the circuit in that row: 271 rows of 16,223 nodes an
+iteration.
+
+Fix. A hold source on each state node (``bhold``, a current of v - V
+amperes per volt while time is 0 and none after it) ties the node to its
+stored voltage by 1 S at the operating point and lets go at the first
+step, as ``.ic`` does. From the inverse pass's start at tt (500 ns, by hand
+outside CI, eight other runs on the machine) both gave the same storage
+voltages to 1.3e-13 V and the same 116 transient iterations, and the
+operating point took 6.8 s against 60 s. ``.nodeset`` in place of ``.ic``
+was tried and dropped: 128 of the 256 cells started in the other state.
+
+Step tolerance of the write and tail benches
+--------------------------------------------
+
+The write samples (200 at slow) took 26 s each and the tail's seeds 9 s,
+most of it in transient iterations under ``chgtol=1e-16 trtol=1``. Against
+a run bounded to a 0.1 or 0.2 ns step, by hand outside CI (schematic,
+slow, write sample 1 and tail seed 200):
+
+.. list-table::
+   :header-rows: 1
+
+   * - chgtol
+     - Write worst
+     - Write iterations
+     - Tail rise, fall
+     - Tail iterations
+   * - bounded step
+     - 96.009 ns
+     - 42,414
+     - 36.510, 26.666 ns
+     - 41,941
+   * - 1e-16
+     - 96.000 ns
+     - 5,550
+     - 36.495, 26.681 ns
+     - 2,144
+   * - 3e-16
+     - 96.027 ns
+     - 3,695 (3 us)
+     - 36.511, 26.720 ns
+     - 1,684
+   * - 1e-15
+     - 96.059 ns
+     - 3,543
+     - 36.498, 26.717 ns
+     - 1,311
+   * - 1e-14
+     - 96.784 ns
+     - 2,512
+     - 36.789, 27.202 ns
+     - 782
+
+At 1e-14 six of the first 49 write samples stopped 80 to 120 ns after a
+WCLK rise, and at 1e-15 one of 200 (sample 72, at 641 ns). A write sample's
+last WCLK fall and the 500 ns after it (3 to 4 us) held no measured edge.
+
+Fix. The write bench sets ``chgtol=3e-16`` and ends 500 ns after its second
+WCLK rise, past the 400 ns limit, and the tail command sets
+``chgtol=1e-15``. All 200 write samples at slow then ran through, each
+sample's worst write within 0.08 ns of its figure in the CI of 5bda949 and
+the worst of all at 203.82 ns against 203.85 ns, at 3,670 iterations a
+sample (ngspice by hand on the sign-off decks, outside CI). The tail's 200
+seeds (``signoff sim``, outside CI) gave 105.84 ns at 5 sigma and a fit gap
+of 0.197 against 106.31 ns and 0.205, in 259,400 iterations against
+427,272.
+
+Trapezoidal integration and a window for each pin
+-------------------------------------------------
+
+With the grids set, the pattern still took 329,925 iterations. Two ways to
+take fewer steps on the same grids were run on the first 12 us of the
+checkerboard pass (preset, idle, five writes) at four corners, by hand with
+ngspice outside CI (schematic, each corner's first setting, iterations):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gear, trtol 1
+     - gear, trtol 2
+     - gear, trtol 3
+     - trapezoidal, trtol 1
+     - trapezoidal, trtol 2
+   * - tt
+     - 5,110
+     - 4,672
+     - 4,151
+     - 4,047
+     - stopped
+   * - fast
+     - 5,750
+     - 5,182
+     - 4,744
+     - 4,917
+     - 4,295
+   * - sf
+     - 6,446
+     - 5,742
+     - stopped
+     - 5,686
+     - 5,385
+   * - slow
+     - 6,739
+     - 6,249
+     - 6,111
+     - 6,100
+     - 5,698
+
+Trapezoidal integration at ``trtol=1`` ran through at every corner with
+every stored bit as with gear, the charge drawn from VDD within 0.3% and
+each DOUT crossing within 0.2 ns (1 ns at slow). A larger ``trtol`` stopped
+at sf with gear and at tt with trapezoidal integration.
+
+The windows of slow (80 ns) and sf (40 ns) were set by WCLK rises: in the
+9 us runs above every stop on a shorter window came 50 to 92 ns after a
+WCLK rise, none after an address or data edge.
+
+A window may now be set for each pin: WCLK keeps 80 ns at slow and 40 ns
+at sf, and the other pins take 20 and 10 ns.
+
+Both passes with the trapezoidal setting first, by hand with ``signoff sim``
+outside CI (schematic). No bit was read wrong at any corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First setting, window
+     - Checkerboard pass
+     - Inverse pass
+     - Stops
+     - Both, two-core CI of 5bda949
+     - Worst access
+   * - tt
+     - trap5, 10 ns
+     - 22,948
+     - 30,402
+     - 1
+     - 58,860
+     - 17.166 ns
+   * - slow
+     - trap5, 80 ns
+     - 32,329
+     - 33,025
+     - 0
+     - 75,039
+     - 101.09 ns
+   * - slow
+     - trap5, 80 ns after WCLK, 20 ns after the rest
+     - 29,267
+     - 29,944
+     - 0
+     - 75,039
+     - 101.03 ns
+   * - fast
+     - trapclock3, 10 ns
+     - 25,845
+     - 26,265
+     - 0
+     - 63,013
+     - 5.521 ns
+   * - sf
+     - trapclock3, 40 ns
+     - 29,865
+     - 58,844
+     - 4
+     - 71,674
+     - 45.713 ns
+   * - fs
+     - trap5, 20 ns
+     - 24,735
+     - 25,762
+     - 0
+     - 61,339
+     - 33.518 ns
+
+At sf the inverse pass, which flips every bit it writes, stopped at four
+write cycles (9.55, 19.55, 23.55 and 29.55 us, 50 ns after a WCLK rise) and
+took 12,118 iterations up to its first stop, against 6,446 for the first
+12 us of the checkerboard pass on gear.
+Each retried cycle passed on gear. At tt the inverse pass stopped once, at
+9.53 us.
+
+On gear (``clock3``) with 40 ns after WCLK edges and 10 ns after the
+rest, sf took 33,287 and 33,896 iterations with no stop and a worst access
+of 46.228 ns (``signoff sim``, outside CI).
+
+Fix. sf starts on gear (``clock3``) as before; tt, slow, fast and fs start
+on their trapezoidal setting. From the second retried cycle of a run on,
+the rest of the run starts on the setting that ran that cycle through, so
+a run that keeps stopping spends no more starts on it.

@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 
 namespace eval ::segments {
     namespace export read_sequence pwl_lines step_lines state_nodes preset_state \
-        write_state read_state ic_line classify_log state_at chain clip merge window_average integral \
+        write_state read_state hold_lines classify_log state_at chain clip merge window_average integral \
         read_figures combine_figures
     variable edge_ns 20.0
 }
@@ -162,15 +162,28 @@ proc ::segments::Rail {level} {
 # stretches at the print step. One grid runs from each edge's start, because
 # grids from both ends of a ramp interleave where the ramp is no whole number
 # of spacings, and cost a few steps for every breakpoint.
+# A spacing or window is one number of ns, or a dict of ns by pin with an
+# "other" entry for the pins it does not name.
+proc ::segments::PinValue {table pin} {
+    if {[llength $table] == 1} {
+        return $table
+    }
+    if {[dict exists $table $pin]} {
+        return [dict get $table $pin]
+    }
+    return [dict get $table other]
+}
+
 proc ::segments::step_lines {sequence start stop spacing window} {
     set breaks {}
     dict for {pin points} [dict get $sequence pins] {
-        set step [dict get $spacing [expr {[dict exists $spacing $pin] ? $pin : "other"}]]
+        set step [PinValue $spacing $pin]
+        set reach [PinValue $window $pin]
         foreach {from previous} [lrange $points 0 end-2] {to level} [lrange $points 2 end] {
             if {$level == $previous || $to < $start || $from >= $stop} {
                 continue
             }
-            set last [expr {min($to + $window, $stop) - $start}]
+            set last [expr {min($to + $reach, $stop) - $start}]
             for {set t [expr {$from - $start}]} {$t <= $last} {set t [expr {$t + $step}]} {
                 lappend breaks [format %.1f $t]
             }
@@ -273,12 +286,20 @@ proc ::segments::read_state {path vdd} {
     return $state
 }
 
-proc ::segments::ic_line {state} {
-    set pairs {}
+# Hold sources: each state node is tied to its voltage by 1 S at the
+# operating point (time 0) and let go at the first step. .ic does the same,
+# but ngspice then scans every node of the matrix for each .ic node at each
+# operating-point iteration, about 0.2 s an iteration on the whole memory
+# (doc/failures.rst).
+proc ::segments::hold_lines {state} {
+    set lines {}
+    set index 0
     foreach node [state_nodes] {
-        lappend pairs "v($node)=[format %.6g [dict get $state $node]]"
+        set value [format %.6g [dict get $state $node]]
+        lappend lines "bhold$index $node 0 i=(time <= 0) ? (v($node) - $value) : 0"
+        incr index
     }
-    return ".ic [join $pairs { }]"
+    return $lines
 }
 
 # Voltages of every state node at local time t of a linearized table
@@ -340,6 +361,8 @@ proc ::segments::chain {sequence settings vdd attempt} {
     set last [expr {[llength $quiet] - 1}]
     set position 0
     set level 0
+    set floor 0
+    set retried 0
     set state [preset_state [dict get $presets 0.0] $vdd]
     set accepted {}
     set cycles [lrepeat [llength $settings] 0]
@@ -347,7 +370,7 @@ proc ::segments::chain {sequence settings vdd attempt} {
     set iterations 0
 
     while {$position < $last} {
-        if {$level == 0} {
+        if {$level == $floor} {
             set target $last
             foreach moment [lrange $quiet [expr {$position + 1}] end] {
                 if {[dict exists $presets $moment]} {
@@ -388,10 +411,19 @@ proc ::segments::chain {sequence settings vdd attempt} {
             }
             set position $reached
         }
+        # From the second retried cycle on, the rest of the run starts on the
+        # setting that ran the last one through: a run that stops at two
+        # cycles stops again, and each stop costs two ngspice starts.
         if {[dict get $result status] eq "completed"} {
-            set level 0
+            if {$level > $floor} {
+                incr retried
+                if {$retried >= 2} {
+                    set floor $level
+                }
+            }
+            set level $floor
         } elseif {$progress} {
-            set level 1
+            set level [expr {$floor + 1}]
         } else {
             incr level
         }

@@ -120,6 +120,20 @@ case segments.clock_edges_take_their_own_spacing {
     expect_equal [lrange $times 0 18] {0.0 5.0 10.0 15.0 20.0 25.0 30.0 500.0 503.0 506.0 509.0 512.0 515.0 518.0 521.0 524.0 527.0 530.0 1500.0} breakpoints
 }
 
+case segments.clock_edges_take_their_own_window {
+    set sequence [segments::read_sequence [short_sequence].sequence]
+    set lines [segments::step_lines $sequence 1000.0 3000.0 {other 5} {WCLK 20 other 5}]
+    set times [lmap {t v} [pwl_points [lindex $lines 0]] {set t}]
+    # address and data to 5 ns past their ramp, WCLK to 20 ns past its own
+    expect_equal [lrange $times 0 13] {0.0 5.0 10.0 15.0 20.0 25.0 500.0 505.0 510.0 515.0 520.0 525.0 530.0 535.0} breakpoints
+    expect_equal [lindex $times 14] 540.0 "WCLK window end"
+}
+
+case segments.window_without_other_fails {
+    set sequence [segments::read_sequence [short_sequence].sequence]
+    expect_error {*other*} {segments::step_lines $sequence 1000.0 3000.0 {other 5} {WCLK 20}}
+}
+
 case segments.spacing_without_other_fails {
     set sequence [segments::read_sequence [short_sequence].sequence]
     expect_error {*other*} {segments::step_lines $sequence 1000.0 3000.0 {WCLK 3} 10}
@@ -164,10 +178,11 @@ case segments.state_file_outside_supply_fails {
     expect_error {*xdut.xselect.q4*} {segments::read_state $path 0.6}
 }
 
-case segments.ic_line_names_every_node {
-    set line [segments::ic_line [segments::preset_state [dict create words [lrepeat 16 0xFFFF] selects 0] 0.55]]
-    expect_equal [llength [regexp -all -inline {v\(} $line]] 271 "nodes set"
-    expect_true {[string match "*v(xdut.xcolumn0.xbit0.s)=0.55 *" $line]} "storage node at the supply"
+case segments.hold_lines_hold_every_node {
+    set lines [segments::hold_lines [segments::preset_state [dict create words [lrepeat 16 0xFFFF] selects 0] 0.55]]
+    expect_equal [llength $lines] 271 "nodes held"
+    expect_true {[lsearch -exact $lines "bhold0 xdut.xcolumn0.xbit0.s 0 i=(time <= 0) ? (v(xdut.xcolumn0.xbit0.s) - 0.55) : 0"] == 0} "storage node at the supply"
+    expect_equal [llength [lsort -unique [lmap line $lines {lindex $line 0}]]] 271 "source names"
 }
 
 # ATTEMPT LOGS
@@ -295,6 +310,16 @@ case segments.first_cycle_stop_goes_to_next_setting {
     set chain [segments::chain [four_cycles] [settings 3] 0.6 [list scripted $outcomes]]
     expect_equal [lmap request $::attempts {dict get $request setting}] {0 1 2 0} settings
     expect_equal [dict get $chain cycles] {3 0 1} "cycles a setting"
+}
+
+case segments.second_stop_keeps_the_passing_setting {
+    set ::attempts {}
+    set outcomes {{stopped 1500.0} {completed} {stopped 2500.0} {completed} {completed}}
+    set chain [segments::chain [four_cycles] [settings 3] 0.6 [list scripted $outcomes]]
+    expect_equal [lmap request $::attempts {list [dict get $request start] [dict get $request stop] [dict get $request setting]}] \
+        {{0.0 4000.0 0} {1000.0 2000.0 1} {2000.0 4000.0 0} {2000.0 3000.0 1} {3000.0 4000.0 1}} attempts
+    expect_equal [dict get $chain cycles] {1 3 0} "cycles a setting"
+    expect_equal [dict get $chain stopped] 2 "stopped attempts"
 }
 
 case segments.cycle_stopping_on_every_setting_fails {
