@@ -602,3 +602,38 @@ Fix. sf starts on gear (``clock3``) as before; tt, slow, fast and fs start
 on their trapezoidal setting. From the second retried cycle of a run on,
 the rest of the run starts on the setting that ran that cycle through, so
 a run that keeps stopping spends no more starts on it.
+
+Two-core time of the recorded attempts
+--------------------------------------
+
+``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, on
+this machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - What changed
+     - Pattern iterations
+     - Time
+     - CPU time (user)
+   * - 09d30c9
+     - the design as it landed, other six cores busy
+     - 534,174
+     - 164 min
+     - 322 min
+   * - 5bda949
+     - one grid an edge, a window and an order for each corner
+     - 329,925
+     - about 190 min (unfinished at 185)
+     - not read
+   * - fcc788d
+     - the fixes of the three sections above
+     - 282,351
+     - 135 min
+     - 266 min
+
+Each whole-memory iteration costs 32 to 35 ms on one free core here, 80%
+of it in the PSP model's evaluation (perf), so about 300,000 pattern
+iterations alone fill the 100 minutes of two cores. The row
+``ci_two_cores`` stays open with the best time.

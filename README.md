@@ -34,37 +34,39 @@ A, DIN and WE change at the start of the 2 us write cycle with WCLK low, and WCL
 
 ## Results
 
-The whole-memory rows are held by `signoff run signoff/lucem.toml` and the read-tree tail by `signoff run signoff/lucem_column.toml`. The figures below are from the schematic (leaf cells netlisted from xschem, levels above in SPICE, estimated wire loads), and each comes from the run named in its row, most from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 5bda949 with an empty HOME (the column configuration ended in SIGNOFF OPEN; the whole memory's run was still in the write bench when these figures were taken, see CI below). Margin is the share of the limit left over. Rows that are not met or not run stand in `signoff/pending` with their reasons.
+The whole-memory rows are held by `signoff run signoff/lucem.toml` and the read-tree tail by `signoff run signoff/lucem_column.toml`. The figures below are from the schematic (leaf cells netlisted from xschem, levels above in SPICE, estimated wire loads), from `taskset -c 0,1 bash .ci/run` on a clean clone of commit fcc788d with an empty HOME (both configurations ended in SIGNOFF OPEN). Margin is the share of the limit left over. Rows that are not met or not run stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Corner | Figure | Margin | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typical | 0 errors | tt | 0 errors, slowest read 17.7 ns | met | schematic | CI of 5bda949 (smoke) |
-| checkerboard | 0 errors | tt, slow, fast, sf, fs | 0 errors at each | met | schematic | CI of 5bda949 (pattern) |
-| read_access | 500 ns | slow | 101.5 ns | 80% | schematic | CI of 5bda949 (pattern) |
-| read_tail | 800 ns at 5 sigma | slow | 106.3 ns | 87% | schematic | CI of 5bda949 (tail, 200 seeds) |
-| read_tail_fit | 0.5 sigma | slow | 0.205 | 59% | schematic | same run |
-| write_swing | 400 ns, 200 samples | slow | 203.9 ns | 49% | schematic | CI of 426d923 (write; the bench is unchanged since) |
-| read_energy | 1000 fJ (stretch 500 fJ) | tt | 190.5 fJ | 81% (stretch 62%) | schematic | CI of 5bda949 (power) |
+| function_typical | 0 errors | tt | 0 errors, slowest read 17.6 ns | met | schematic | CI of fcc788d (smoke) |
+| checkerboard | 0 errors | tt, slow, fast, sf, fs | 0 errors at each | met | schematic | CI of fcc788d (pattern) |
+| read_access | 500 ns | slow | 101.0 ns | 80% | schematic | CI of fcc788d (pattern) |
+| read_tail | 800 ns at 5 sigma | slow | 105.8 ns | 87% | schematic | CI of fcc788d (tail, 200 seeds) |
+| read_tail_fit | 0.5 sigma | slow | 0.197 | 61% | schematic | same run |
+| write_swing | 400 ns, 200 samples | slow | 203.8 ns | 49% | schematic | CI of fcc788d (write) |
+| read_energy | 1000 fJ (stretch 500 fJ) | tt | 191.0 fJ | 81% (stretch 62%) | schematic | CI of fcc788d (power) |
 | average_power | 2 uW | tt | 0.102 uW (no test controller yet) | 95% | schematic | same run |
-| standby | 1.5 uA | fast | 0.572 uA | 62% | schematic | CI of 5bda949 (standby) |
+| standby | 1.5 uA | fast | 0.572 uA | 62% | schematic | CI of fcc788d (standby) |
 | model_agreement, bist_* | | | not built | | | |
 
-The planted fault `word_gate_swap` (word 6's gate on word 9's lines) had not been rerun in the two-core run when these figures were taken. In the CI of 426d923 it was caught by function_typical, with 16 errors at tt.
+The planted fault `word_gate_swap` (word 6's gate on word 9's lines) was caught by function_typical in the same run, with 16 errors at tt.
 
-Each whole-memory bench runs its pin sequence in segments and retries a cycle that stops with the next step setting. The step is bounded by breakpoints from the start of each pin edge to a window after its end, set for each corner (`doc/failures.rst`). The cost of each bench in the same run, with its time under the load of the two-core run:
+Each whole-memory bench runs its pin sequence in segments and retries a cycle that stops with the next step setting; from the second retried cycle on, the rest of the run keeps the setting that passed. The step is bounded by breakpoints from the start of each pin edge to a window after its end, set for each corner and, at slow and sf, for WCLK apart from the other pins. tt, slow, fast and fs start on trapezoidal integration and sf on gear. The stored state is held by hold sources at the operating point (`doc/failures.rst`). The cost of each bench in the same run, with its time under the load of the two-core run:
 
-| Bench | Corner | Window | First setting | Worst access | Iterations | Stopped attempts | Iterations in the CI of 426d923 | Time |
+| Bench | Corner | Window (WCLK, other pins) | First setting | Worst access | Iterations | Stopped attempts | Iterations in the two-core CI of 5bda949 | Time |
 |---|---|---|---|---|---|---|---|---|
-| pattern | tt | 10 ns | edge5 | 17.3 ns | 58,860 | 0 | 85,871 | 56 min |
-| pattern | slow | 80 ns | edge5 | 101.5 ns | 75,039 | 0 | 82,362 | 73 min |
-| pattern | fast | 10 ns | clock3 | 5.6 ns | 63,013 | 0 | 146,884 | 50 min |
-| pattern | sf | 40 ns | clock3 | 46.0 ns | 71,674 | 0 | 134,132 | 55 min |
-| pattern | fs | 20 ns | edge5 | 33.9 ns | 61,339 | 0 | 84,925 | 38 min |
-| smoke | tt | 10 ns | edge5 | 17.7 ns | 6,594 | 0 | 9,727 | 5 min |
-| power | tt | 10 ns | edge5 | 17.0 ns | 5,061 | 0 | 7,021 | 10 min |
-| standby | fast | 10 ns | clock3 |  | 232 | 0 | 348 | 3 min |
+| pattern | tt | 10 ns | trap5 | 17.2 ns | 53,350 | 1 | 58,860 | 43 min |
+| pattern | slow | 80, 20 ns | trap5 | 101.0 ns | 59,211 | 0 | 75,039 | 48 min |
+| pattern | fast | 10 ns | trapclock3 | 5.5 ns | 52,110 | 0 | 63,013 | 36 min |
+| pattern | sf | 40, 10 ns | clock3 | 46.2 ns | 67,183 | 0 | 71,674 | 44 min |
+| pattern | fs | 20 ns | trap5 | 33.5 ns | 50,497 | 0 | 61,339 | 26 min |
+| smoke | tt | 10 ns | trap5 | 17.6 ns | 5,314 | 0 | 6,594 | 4 min |
+| power | tt | 10 ns | trap5 | 17.0 ns | 4,164 | 0 | 5,061 | 6 min |
+| standby | fast | 10 ns | trapclock3 |  | 232 | 0 | 232 | 2 min |
+| write, 200 samples | slow | | | | 733,994 | 0 | not read | 27 min |
+| tail, 200 seeds | slow | | | | 259,401 | 0 | 427,272 | 50 min |
 
-No cycle stopped at any corner, so every cycle ran on the corner's first setting. Accesses are within 2% of the CI of 426d923, and the pattern read no bit wrong. The pattern took 329,925 iterations over five corners against 534,174 in the CI of 426d923 and about 300,000 in the plan's budget. Its pin sequences and read schedules are the same files as those of 09d30c9, byte for byte, and every corner still prints its timed reads (50, or 48 at slow and sf) and all four flip accesses of each pass.
+No bit was read wrong. The pattern took 282,351 iterations over five corners against 329,925, and every access is within 1% of the two-core CI of 5bda949. Its pin sequences and read schedules are the same files as those of 09d30c9, byte for byte, and every corner still prints its timed reads (50, or 48 at slow and sf) and all four flip accesses of each pass.
 
 Each block's shortest bench was also run once at the crossings of the supply and temperature ranges (`make crossings`, outside CI) on the design of 426d923, with the step settings of that commit. Every block worked there, and the figures are in `doc/crossings.rst`. The crossings have not been run again with the per-corner windows.
 
@@ -114,8 +116,9 @@ CI runs both configurations side by side, and the pattern runs its two passes si
 
 | Run | Cores | Time | CPU time (user) | Whole memory | Column |
 |---|---|---|---|---|---|
-| `.ci/run` of 5bda949, clean clone, empty HOME, three short bench runs on other cores for its first 10 minutes | 2 (`taskset -c 0,1`) | over 150 min (unfinished, see below) | not read | over 9,000 s | 4,646 s |
+| `.ci/run` of fcc788d, clean clone, empty HOME, nothing else on the machine | 2 (`taskset -c 0,1`) | 135 min, exit 0 | 266 min (15,955 s) | 7,903 s, fault 201 s | 3,002 s |
+| `.ci/run` of 5bda949, clean clone, empty HOME | 2 | about 190 min (unfinished at 185) | not read | 11,116 s before the fault | 4,646 s |
 | `.ci/run` of 09d30c9, other six cores busy | 2 | 164 min | 322 min | | |
-| `.ci/run` of 09d30c9 (landing) | 8 | 58 min | not measured | 3,188 s | 1,580 s |
+| `.ci/run` of 56584c2 (landing; the code of 5bda949) | 8 | 58 min (3,472 s) | not measured | | |
 
-The two-core run of 5bda949 is over the 100 minutes that CI must keep. It started at 15:08 and at 150 minutes had finished the unit tests, the tail, and the pattern, power, standby and smoke at all their corners, with the write bench at its 26th of 200 samples (about 5 minutes for 25 samples) and the planted fault's rerun still to come, so the run needs about 190 minutes in all. Its end, exit status and CPU time were not read before these notes were written. The eight-core time of 5bda949 was not measured here. The iteration counts fell by 38% on the pattern, but a whole-memory iteration costs about 35 to 40 ms on this machine with every run sharing two cores, against the 20 ms on which the plan's budget of 165 core-minutes rests, and each start of a whole-memory run spends about 30 s expanding the netlist and about 80 s on its operating point. The tail's 200 seeds took 77 minutes of that run beside the pattern. `ci_two_cores` in `signoff/pending` keeps the measured time. Each bench's `minutes` is two to four times its time in the two-core run.
+The two-core run of fcc788d is still over the 100 minutes that CI must keep, and `ci_two_cores` in `signoff/pending` keeps its time. Of its 266 core-minutes the pattern took about 165 by its iteration count (282,351 at about 35 ms), and the 200 write samples about 54 (27 minutes on both cores at the end of the run); the tail's 200 seeds ran 50 minutes beside the pattern. A whole-memory iteration costs 32 to 35 ms on one free core of this machine (AMD EPYC, family 23 model 1), against the 20 ms on which the plan's budget rests, and 80% of it is the PSP model's evaluation. The eight-core time of fcc788d was not measured here. Each bench's `minutes` is two to three times its time in the two-core run, except a write sample's 5 minutes against its 16 s.
