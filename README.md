@@ -68,7 +68,7 @@ Each whole-memory bench runs its pin sequence in segments and retries a cycle th
 
 No bit was read wrong. The pattern took 282,351 iterations over five corners against 329,925, and every access is within 1% of the two-core CI of 5bda949. Its pin sequences and read schedules are the same files as those of 09d30c9, byte for byte, and every corner still prints its timed reads (50, or 48 at slow and sf) and all four flip accesses of each pass.
 
-Each block's shortest bench was also run once at the crossings of the supply and temperature ranges (`make crossings`, outside CI) on the design of 426d923, with the step settings of that commit. Every block worked there, and the figures are in `doc/crossings.rst`. The crossings have not been run again with the per-corner windows.
+Each block's shortest bench was also run once at the crossings of the supply and temperature ranges (`make crossings`, outside CI) on the design of 426d923, with the step settings of that commit. Every block worked there, and the figures are in `doc/crossings.rst`. The crossings have not been run again with the per-corner windows, the trapezoidal settings or the hold sources.
 
 ## Commands
 
