@@ -72,7 +72,8 @@ proc Plain {value} {
     return $value
 }
 
-# Step settings. Each sets chgtol and trtol over the configuration's own.
+# Step settings. Each sets the solver, chgtol, trtol and the integration
+# method over the configuration's own.
 # trtol stays at 1: at the default of 7 a long step at a write edge at fast
 # was accepted with every held cell of a column flipped (doc/failures.rst).
 # Trapezoidal integration takes 9 to 21% fewer iterations than gear on the

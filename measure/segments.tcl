@@ -321,7 +321,8 @@ proc ::segments::classify_log {text} {
 
     # A singular matrix in the operating point is let through only where gmin
     # or source stepping then found it. At fs, 0.70 V, 70 C the first matrix
-    # of a run from .ic is singular at a PSP noise node.
+    # of a run from its stored state (then set by .ic) was singular at a PSP
+    # noise node.
     set lines [split $text \n]
     set transient [lsearch -regexp -nocase $lines {Initial Transient Solution}]
     if {$transient < 0} {
