@@ -80,9 +80,8 @@ circuit. ngspice reported a singular matrix in the operating point from
 ``.ic``, which gmin stepping then solved, and the bench took the warning
 for an error. The bench was mended (design failures note, "Singular start
 matrix at fs, 0.70 V, 70 C") and the smoke run again there alone. It
-passed with two cycles on the 3 ns bound. The case stays listed in
-``signoff/pending`` as ``crossing_fs_high_hot`` so that it can become a
-row.
+passed with two cycles on the 3 ns bound. The crossing is not a row of the
+specification, and nothing fails there, so it is not on the pending list.
 
 At ss_high_cold the smoke ran through on the 5 ns bound with no stop. An
 earlier whole-memory run there, before every setting bounded ``trtol`` to 1,
