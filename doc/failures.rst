@@ -416,7 +416,7 @@ Fix. A hold source on each state node (``bhold``, a current of v - V
 amperes per volt while time is 0 and none after it) ties the node to its
 stored voltage by 1 S at the operating point and lets go at the first
 step, as ``.ic`` does. From the inverse pass's start at tt (500 ns, by hand
-outside CI, eight other runs on the machine) both gave the same storage
+outside CI, schematic, eight other runs on the machine) both gave the same storage
 voltages to 1.3e-13 V and the same 116 transient iterations, and the
 operating point took 6.8 s against 60 s. ``.nodeset`` in place of ``.ic``
 was tried and dropped: 128 of the 256 cells started in the other state.
@@ -472,8 +472,8 @@ WCLK rise, past the 400 ns limit, and the tail command sets
 ``chgtol=1e-15``. All 200 write samples at slow then ran through, each
 sample's worst write within 0.08 ns of its figure in the CI of 5bda949 and
 the worst of all at 203.82 ns against 203.85 ns, at 3,670 iterations a
-sample (ngspice by hand on the sign-off decks, outside CI). The tail's 200
-seeds (``signoff sim``, outside CI) gave 105.84 ns at 5 sigma and a fit gap
+sample (schematic, ngspice by hand on the sign-off decks, outside CI). The tail's
+200 seeds (schematic, ``signoff sim``, outside CI) gave 105.84 ns at 5 sigma and a fit gap
 of 0.197 against 106.31 ns and 0.205, in 259,400 iterations against
 427,272.
 
@@ -596,7 +596,7 @@ Each retried cycle passed on gear. At tt the inverse pass stopped once, at
 
 On gear (``clock3``) with 40 ns after WCLK edges and 10 ns after the
 rest, sf took 33,287 and 33,896 iterations with no stop and a worst access
-of 46.228 ns (``signoff sim``, outside CI).
+of 46.228 ns (schematic, ``signoff sim``, outside CI).
 
 Fix. sf starts on gear (``clock3``) as before; tt, slow, fast and fs start
 on their trapezoidal setting. From the second retried cycle of a run on,
@@ -607,7 +607,7 @@ Two-core time of the recorded attempts
 --------------------------------------
 
 ``taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, on
-this machine:
+this machine (schematic; 09d30c9 with the machine's other cores busy):
 
 .. list-table::
    :header-rows: 1
