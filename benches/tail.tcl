@@ -123,9 +123,10 @@ for {set word 0} {$word < 16} {incr word} {
 lappend lines "" "* PRESET" ".ic [join $presets]"
 
 # chgtol 1e-15 over the configuration's 1e-16: delays within 0.2% of a
-# 0.1 ns step bound, at 40% fewer iterations (doc/failures.rst)
+# 0.1 ns step bound, at 40% fewer iterations. Trapezoidal integration:
+# delays within 0.3% of gear, at 18% fewer iterations (doc/failures.rst)
 lappend lines "" "* ANALYSIS" \
-    ".option acct chgtol=1e-15" \
+    ".option acct chgtol=1e-15 method=trap" \
     ".save v(S1_7) v(Y)" \
     ".tran 50n ${stop_ns}n" \
     ".meas tran rise_delay trig v(S1_7) val=$half rise=1 targ v(Y) val=$half rise=1" \

@@ -6,58 +6,59 @@ vdd vdd 0 {vdd}
 vdrive vdrive 0 {vdd}
 
 * PINS
+* DIN is high from the start, 500 ns before the first WCLK rise
 vsource_wclk source_wclk 0 pwl(0 0 500n 0 520n {vdd} 1500n {vdd} 1520n 0 2500n 0 2520n {vdd})
 xdrive1_wclk drive_wclk source_wclk vdrive 0 sg13g2_inv_1
 xdrive2_wclk wclk drive_wclk vdrive 0 sg13g2_inv_2
 vsource_we source_we 0 {vdd}
 xdrive1_we drive_we source_we vdrive 0 sg13g2_inv_1
 xdrive2_we we drive_we vdrive 0 sg13g2_inv_2
-vsource_din0 source_din0 0 pwl(0 0 20n {vdd} 2000n {vdd} 2020n 0)
+vsource_din0 source_din0 0 pwl(0 {vdd} 2000n {vdd} 2020n 0)
 xdrive1_din0 drive_din0 source_din0 vdrive 0 sg13g2_inv_1
 xdrive2_din0 din0 drive_din0 vdrive 0 sg13g2_inv_2
-vsource_din1 source_din1 0 pwl(0 0 20n {vdd} 2000n {vdd} 2020n 0)
+vsource_din1 source_din1 0 pwl(0 {vdd} 2000n {vdd} 2020n 0)
 xdrive1_din1 drive_din1 source_din1 vdrive 0 sg13g2_inv_1
 xdrive2_din1 din1 drive_din1 vdrive 0 sg13g2_inv_2
-vsource_din2 source_din2 0 pwl(0 0 20n {vdd} 2000n {vdd} 2020n 0)
+vsource_din2 source_din2 0 pwl(0 {vdd} 2000n {vdd} 2020n 0)
 xdrive1_din2 drive_din2 source_din2 vdrive 0 sg13g2_inv_1
 xdrive2_din2 din2 drive_din2 vdrive 0 sg13g2_inv_2
-vsource_din3 source_din3 0 pwl(0 0 20n {vdd} 2000n {vdd} 2020n 0)
+vsource_din3 source_din3 0 pwl(0 {vdd} 2000n {vdd} 2020n 0)
 xdrive1_din3 drive_din3 source_din3 vdrive 0 sg13g2_inv_1
 xdrive2_din3 din3 drive_din3 vdrive 0 sg13g2_inv_2
-vsource_din4 source_din4 0 pwl(0 0 20n {vdd} 2000n {vdd} 2020n 0)
+vsource_din4 source_din4 0 pwl(0 {vdd} 2000n {vdd} 2020n 0)
 xdrive1_din4 drive_din4 source_din4 vdrive 0 sg13g2_inv_1
 xdrive2_din4 din4 drive_din4 vdrive 0 sg13g2_inv_2
-vsource_din5 source_din5 0 pwl(0 0 20n {vdd} 2000n {vdd} 2020n 0)
+vsource_din5 source_din5 0 pwl(0 {vdd} 2000n {vdd} 2020n 0)
 xdrive1_din5 drive_din5 source_din5 vdrive 0 sg13g2_inv_1
 xdrive2_din5 din5 drive_din5 vdrive 0 sg13g2_inv_2
-vsource_din6 source_din6 0 pwl(0 0 20n {vdd} 2000n {vdd} 2020n 0)
+vsource_din6 source_din6 0 pwl(0 {vdd} 2000n {vdd} 2020n 0)
 xdrive1_din6 drive_din6 source_din6 vdrive 0 sg13g2_inv_1
 xdrive2_din6 din6 drive_din6 vdrive 0 sg13g2_inv_2
-vsource_din7 source_din7 0 pwl(0 0 20n {vdd} 2000n {vdd} 2020n 0)
+vsource_din7 source_din7 0 pwl(0 {vdd} 2000n {vdd} 2020n 0)
 xdrive1_din7 drive_din7 source_din7 vdrive 0 sg13g2_inv_1
 xdrive2_din7 din7 drive_din7 vdrive 0 sg13g2_inv_2
-vsource_din8 source_din8 0 pwl(0 0 20n {vdd} 2000n {vdd} 2020n 0)
+vsource_din8 source_din8 0 pwl(0 {vdd} 2000n {vdd} 2020n 0)
 xdrive1_din8 drive_din8 source_din8 vdrive 0 sg13g2_inv_1
 xdrive2_din8 din8 drive_din8 vdrive 0 sg13g2_inv_2
-vsource_din9 source_din9 0 pwl(0 0 20n {vdd} 2000n {vdd} 2020n 0)
+vsource_din9 source_din9 0 pwl(0 {vdd} 2000n {vdd} 2020n 0)
 xdrive1_din9 drive_din9 source_din9 vdrive 0 sg13g2_inv_1
 xdrive2_din9 din9 drive_din9 vdrive 0 sg13g2_inv_2
-vsource_din10 source_din10 0 pwl(0 0 20n {vdd} 2000n {vdd} 2020n 0)
+vsource_din10 source_din10 0 pwl(0 {vdd} 2000n {vdd} 2020n 0)
 xdrive1_din10 drive_din10 source_din10 vdrive 0 sg13g2_inv_1
 xdrive2_din10 din10 drive_din10 vdrive 0 sg13g2_inv_2
-vsource_din11 source_din11 0 pwl(0 0 20n {vdd} 2000n {vdd} 2020n 0)
+vsource_din11 source_din11 0 pwl(0 {vdd} 2000n {vdd} 2020n 0)
 xdrive1_din11 drive_din11 source_din11 vdrive 0 sg13g2_inv_1
 xdrive2_din11 din11 drive_din11 vdrive 0 sg13g2_inv_2
-vsource_din12 source_din12 0 pwl(0 0 20n {vdd} 2000n {vdd} 2020n 0)
+vsource_din12 source_din12 0 pwl(0 {vdd} 2000n {vdd} 2020n 0)
 xdrive1_din12 drive_din12 source_din12 vdrive 0 sg13g2_inv_1
 xdrive2_din12 din12 drive_din12 vdrive 0 sg13g2_inv_2
-vsource_din13 source_din13 0 pwl(0 0 20n {vdd} 2000n {vdd} 2020n 0)
+vsource_din13 source_din13 0 pwl(0 {vdd} 2000n {vdd} 2020n 0)
 xdrive1_din13 drive_din13 source_din13 vdrive 0 sg13g2_inv_1
 xdrive2_din13 din13 drive_din13 vdrive 0 sg13g2_inv_2
-vsource_din14 source_din14 0 pwl(0 0 20n {vdd} 2000n {vdd} 2020n 0)
+vsource_din14 source_din14 0 pwl(0 {vdd} 2000n {vdd} 2020n 0)
 xdrive1_din14 drive_din14 source_din14 vdrive 0 sg13g2_inv_1
 xdrive2_din14 din14 drive_din14 vdrive 0 sg13g2_inv_2
-vsource_din15 source_din15 0 pwl(0 0 20n {vdd} 2000n {vdd} 2020n 0)
+vsource_din15 source_din15 0 pwl(0 {vdd} 2000n {vdd} 2020n 0)
 xdrive1_din15 drive_din15 source_din15 vdrive 0 sg13g2_inv_1
 xdrive2_din15 din15 drive_din15 vdrive 0 sg13g2_inv_2
 
@@ -190,8 +191,11 @@ cd15 d15 0 6f
 * chgtol 3e-16 over the configuration's 1e-16: each write within 0.1 ns
 * at two thirds of the iterations. 1e-15 stopped 1 of 200 samples and 1e-14
 * 6 of 49, after a WCLK rise (doc/failures.rst).
+* Trapezoidal integration: every sample's slowest write within 0.1% of
+* gear, at 31% fewer iterations with DIN high from the start; with it
+* chgtol 1e-15 stopped 4 of 200 samples (doc/failures.rst).
 * The run ends 500 ns after the second WCLK rise, past the 400 ns limit.
-.option chgtol=3e-16
+.option chgtol=3e-16 method=trap
 .tran 20n 3u
 
 .control
