@@ -216,9 +216,10 @@ and the run that covers it. No limit was eased for any of them.
        at slow after each ramp (20 ns after address and data edges at
        slow), one grid a ramp, and a 250 ns print step; trapezoidal
        integration first at every corner but sf; operating points from
-       hold sources in place of ``.ic``; looser charge tolerance in the
-       write and tail benches. The two-core time is still over 100 minutes
-       on this machine, so the row ``ci_two_cores`` stays open.
+       hold sources in place of ``.ic``; looser charge tolerance and
+       trapezoidal integration in the write and tail benches. The two-core
+       time (121 minutes in the best of four recorded runs) is still over
+       100 minutes on this machine, so the row ``ci_two_cores`` stays open.
      - two-core CI time and the cost table in the README
    * - H2
      - The later issues were not held to the two-core limit, and the

@@ -603,6 +603,74 @@ on their trapezoidal setting. From the second retried cycle of a run on,
 the rest of the run starts on the setting that ran that cycle through, so
 a run that keeps stopping spends no more starts on it.
 
+Write and tail benches on gear integration
+------------------------------------------
+
+The write samples and the tail's seeds took about 80 of the 266
+core-minutes of the two-core CI of fcc788d (54 and about 26), on gear
+integration, and each write sample spent about 100 time points on the rise
+of DIN at 20 ns, which no row measures.
+
+Fix. Both benches take trapezoidal integration, and the write bench's DIN
+is high from the start, 500 ns before the first WCLK rise. The sign-off
+decks of all 200 write samples and all 200 tail seeds at slow, by hand
+with ngspice outside CI (schematic, same seeds and draws as the CI of
+fcc788d):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Iterations, CI of fcc788d
+     - Iterations
+     - Largest change of a sample's figure
+     - Stopped
+   * - write, 200 samples
+     - 733,994
+     - 506,030
+     - 0.09% (slowest of all 203.816 to 203.839 ns, sample 121)
+     - 0
+   * - tail, 200 seeds
+     - 259,401
+     - 213,425
+     - 0.26% (a rise or fall delay)
+     - 0
+
+With trapezoidal integration the write bench at ``chgtol=1e-15`` took 17%
+fewer iterations again, but 4 of the 200 samples stopped (seeds 42, 72,
+154 and 195, 67 to 122 ns after the first WCLK rise began, at the kit
+driver's node ``drive_wclk``), so it keeps ``3e-16``. Leaving out the kit
+drivers of DIN would take 12% of the write bench's devices, but with them
+left out sample 121's slowest write moved from 203.8 to 97.2 ns and sample
+160's from 162.5 to 91.6 ns: the other devices drew other mismatch, so the
+200 samples would be another set. It was not taken.
+
+Tried on the pattern and dropped (schematic, outside CI):
+
+- Each breakpoint grid from the middle of its ramp in place of its start
+  (the pin's driver has not switched before it). Both passes at every
+  corner with ``signoff sim``: 273,911 iterations against 282,351 (tt
+  54,140 with one stop, slow 57,044, fast 50,433, sf 64,025, fs 48,269),
+  no bit read wrong, but the worst access at fast moved from 5.521 to
+  5.661 ns (tt 17.265, slow 101.03, sf 46.226, fs 33.611 ns). 3% was not
+  worth a 2.5% shift of a figure.
+- A bound on the step with no tenth-of-gap cut: ngspice's triangle code
+  model (XSPICE) sets a temporary breakpoint at each of its corners, 5 ns
+  apart inside each window. With ``noopiter`` ngspice 45 corrupted its heap
+  in gmin stepping (``corrupted size vs. prev_size``; the same in a test
+  deck of a resistor, a capacitor and the code model). Without it, the first 9 us of the
+  checkerboard pass at slow stopped at 3.01 us at the decoder's
+  ``addrn0``, as a run with no bound does. The tiny steps after each
+  breakpoint are what keep the whole memory running, not the bound.
+- ``itl4`` of 5, 6, 8 and 15 on the same 9 us: 3,955 iterations and 55
+  rejected time points each time, as with the default 10. No time point
+  needs more than five Newton iterations; the 3.4 iterations a time point
+  and the rejections are the step control's.
+
+The same 9 us at slow alone on the machine (nothing else running) took
+142.6 s for 3,955 transient iterations: 36 ms an iteration, 32.5 ms of it
+loading the 4,766 PSP devices (6.8 us a device).
+
 Two-core time of the recorded attempts
 --------------------------------------
 
@@ -628,12 +696,21 @@ this machine (schematic; 09d30c9 with the machine's other cores busy):
      - about 190 min (unfinished at 185)
      - not read
    * - fcc788d
-     - the fixes of the three sections above
+     - the fixes of the three sections before the write and tail benches
      - 282,351
      - 135 min
      - 266 min
+   * - 6f23bed
+     - write and tail benches on trapezoidal integration, DIN high from the
+       start (layout work on the other cores for part of the run)
+     - 282,351
+     - 121 min
+     - 237 min
 
-Each whole-memory iteration costs 32 to 35 ms on one free core here, 80%
+Each whole-memory iteration costs 32 to 36 ms on one free core here, 80%
 of it in the PSP model's evaluation (perf), so about 300,000 pattern
-iterations alone fill the 100 minutes of two cores. The row
+iterations alone fill the 100 minutes of two cores. In the run of 6f23bed
+the write samples took 506,030 iterations (slowest write 203.84 ns, sample
+121) and the tail 213,425 (106.1 ns at 5 sigma, fit gap 0.201), and the
+other benches the same iterations as in the run of fcc788d. The row
 ``ci_two_cores`` stays open with the best time.
