@@ -667,9 +667,10 @@ Tried on the pattern and dropped (schematic, outside CI):
   needs more than five Newton iterations; the 3.4 iterations a time point
   and the rejections are the step control's.
 
-The same 9 us at slow alone on the machine (nothing else running) took
-142.6 s for 3,955 transient iterations: 36 ms an iteration, 32.5 ms of it
-loading the 4,766 PSP devices (6.8 us a device).
+The same 9 us at slow alone on the machine (schematic, ngspice by hand,
+nothing else running) took 142.6 s for 3,955 transient iterations: 36 ms
+an iteration, 32.5 ms of it loading the 4,766 PSP devices (6.8 us a
+device).
 
 Two-core time of the recorded attempts
 --------------------------------------
