@@ -10,10 +10,13 @@ CORNER ?= tt
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 STIMULI := $(SEQUENCES:%=build/benches/%.sequence)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists stimuli test signoff check sim crossings lengths clean
+.PHONY: all netlists stimuli layout rules image test signoff check sim crossings lengths clean
 
-all: netlists stimuli
+all: netlists stimuli layout
 
 netlists: $(NETLISTS)
 
@@ -34,6 +37,23 @@ build/benches/pattern_%.sequence: benches/pattern.tcl benches/sequence.tcl
 	@mkdir -p $(@D)
 	tclsh $< build/benches/pattern_$* $*
 
+# the bit column, drawn by Magic from the script
+layout: build/layout/lucem_column.gds
+
+build/layout/lucem_column.gds: layout/lucem_column.tcl
+	@mkdir -p $(@D)
+	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/magic.log 2>&1 < /dev/null
+	@test -s $@ || { cat $(@D)/magic.log; echo "magic wrote no $@"; exit 1; }
+
+# our own latch-up and wide-metal rules on the drawn column
+rules: layout
+	klayout -b -r layout/rules.drc -rd input=build/layout/lucem_column.gds \
+	  -rd report=build/layout/rules.lyrdb -rd top=lucem_column
+
+# the column picture for the README
+image: layout
+	$(PYTHON_EXE) layout/image.py build/layout/lucem_column.gds $(LAYERS) doc/lucem_column.png
+
 test:
 	tclsh tests/run.tcl
 
@@ -43,6 +63,7 @@ signoff: all
 # the README's test command: unit tests, then both sign-offs side by side, then what stays open
 check: all
 	tclsh tests/run.tcl
+	$(MAKE) rules
 	@for config in $(CONFIGS); do signoff run signoff/$$config.toml > build/$$config.signoff.log 2>&1 & done; wait
 	@for config in $(CONFIGS); do echo "SIGNOFF RUN signoff/$$config.toml"; cat build/$$config.signoff.log; done
 	@echo "PENDING (signoff/pending)"

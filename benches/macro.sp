@@ -1,6 +1,5 @@
 * LUCEM macro in its bench: supplies, pins and output loads
 
-.include $ROOT/spice/lucem_column.sp
 .include $ROOT/spice/lucem_decoder.sp
 .include $ROOT/spice/lucem_select.sp
 .include $ROOT/spice/lucem_io.sp

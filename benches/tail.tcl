@@ -2,7 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root measure lognormal.tcl]
 source [file join $root measure header.tcl]
 source [file join $root measure ngspice.tcl]
-source [file join $root measure cli.tcl]
+source [file join $root measure segments.tcl]
 
 proc fail {message} {
     puts stderr "tail: $message"
@@ -38,6 +38,10 @@ foreach path [list $env(SIGNOFF_HEADER) $netlist] {
 if {[catch {cli::read_text $env(SIGNOFF_HEADER) header} header]} {
     fail $header
 }
+if {[catch {cli::read_text $netlist netlist} text]} {
+    fail $text
+}
+segments::name_storage $text
 
 # NGSPICE START-UP
 set folder $env(SIGNOFF_DIR)
@@ -76,8 +80,8 @@ set lines [list \
     "xlat1_7 addr0 VDD VSS q1_7 qb1_7 VDD VSS lucem_latch" \
     "xdrv1_7 qb1_7 S1_7 VDD VSS lucem_inv_x4" \
     "xdrvb1_7 q1_7 S1B_7 VDD VSS lucem_inv_x4" \
-    "cs1_7 S1_7 VSS 20f" \
-    "csb1_7 S1B_7 VSS 20f" \
+    "cs1_7 S1_7 VSS 26f" \
+    "csb1_7 S1B_7 VSS 26f" \
     "" \
     "* MUX 7 OF THE OTHER 15 COLUMNS"]
 for {set index 1} {$index <= 15} {incr index} {
@@ -118,7 +122,7 @@ lappend lines "" "* COLUMN AND OUTPUT BUFFER INPUT" \
 # Word 14 holds 0 and word 15 holds 1, so Y follows S1_7.
 set presets [list "v(q1_7)=0" "v(qb1_7)=$vdd"]
 for {set word 0} {$word < 16} {incr word} {
-    lappend presets "v(xcolumn.xbit$word.s)=[expr {$word % 2 ? $vdd : 0}]"
+    lappend presets "v([segments::storage_node xcolumn $word])=[expr {$word % 2 ? $vdd : 0}]"
 }
 lappend lines "" "* PRESET" ".ic [join $presets]"
 

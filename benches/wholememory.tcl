@@ -100,11 +100,11 @@ set settings {
 # run stopped on a shorter one; the first setting is the cheapest that ran
 # the pattern's writes through. Counts in doc/failures.rst.
 set corners {
-    tt   {window 10 order {trap5 edge5 clock3 edge3 sparse5 klu2 tight step1 step05 trapclock3}}
-    slow {window {WCLK 80 other 20} order {trap5 edge5 clock3 edge3 sparse5 klu2 tight step1 step05 trapclock3}}
+    tt   {window {WCLK 40 other 10} order {trap5 edge5 clock3 edge3 sparse5 klu2 tight step1 step05 trapclock3}}
+    slow {window {WCLK 160 other 20} order {trap5 edge5 clock3 edge3 sparse5 klu2 tight step1 step05 trapclock3}}
     fast {window 10 order {trapclock3 clock3 edge3 edge5 sparse5 klu2 tight step1 step05 trap5}}
-    sf   {window {WCLK 40 other 10} order {clock3 edge3 edge5 sparse5 klu2 tight step1 step05 trapclock3 trap5}}
-    fs   {window 20 order {trap5 edge5 clock3 edge3 sparse5 klu2 tight step1 step05 trapclock3}}
+    sf   {window {WCLK 80 other 10} order {clock3 edge3 edge5 sparse5 klu2 tight step1 step05 trapclock3 trap5}}
+    fs   {window {WCLK 60 other 20} order {trap5 edge5 clock3 edge3 sparse5 klu2 tight step1 step05 trapclock3}}
 }
 
 # Idle stretches run at the print step, which is also the longest step. The
@@ -175,6 +175,7 @@ set waveVectors {v(a0) v(a1) v(a2) v(a3) v(re) i(vdd)}
 for {set bit 0} {$bit < 16} {incr bit} {
     lappend waveVectors v(dout$bit)
 }
+segments::name_storage [cli::read_text $env(SIGNOFF_NETLIST) netlist]
 set stateVectors [lmap node [segments::state_nodes] {format v(%s) $node}]
 
 # FIGURE OUTPUT

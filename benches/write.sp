@@ -161,26 +161,29 @@ xcell13_0 d0 wwl_off wwlb_off q13_0 vdd 0 lucem_bit
 xcell14_0 d0 wwl_off wwlb_off q14_0 vdd 0 lucem_bit
 xcell15_0 d0 wwl_off wwlb_off q15_0 vdd 0 lucem_bit
 
-* ESTIMATED WIRE LOADS
+* WIRE LOADS
+* Word and data lines from the extracted column (16 columns of 1.5 fF on
+* WWL, 2.4 fF on WWLB and one data line of 20.9 fF), with the 22 fF of word
+* line between the columns' drawn tracks as in the decoder
 cstrobe strobe 0 6f
-cwl0 wwl0 0 20f
-cwlb0 wwlb0 0 20f
-cd0 d0 0 6f
-cd1 d1 0 6f
-cd2 d2 0 6f
-cd3 d3 0 6f
-cd4 d4 0 6f
-cd5 d5 0 6f
-cd6 d6 0 6f
-cd7 d7 0 6f
-cd8 d8 0 6f
-cd9 d9 0 6f
-cd10 d10 0 6f
-cd11 d11 0 6f
-cd12 d12 0 6f
-cd13 d13 0 6f
-cd14 d14 0 6f
-cd15 d15 0 6f
+cwl0 wwl0 0 46f
+cwlb0 wwlb0 0 60f
+cd0 d0 0 21f
+cd1 d1 0 21f
+cd2 d2 0 21f
+cd3 d3 0 21f
+cd4 d4 0 21f
+cd5 d5 0 21f
+cd6 d6 0 21f
+cd7 d7 0 21f
+cd8 d8 0 21f
+cd9 d9 0 21f
+cd10 d10 0 21f
+cd11 d11 0 21f
+cd12 d12 0 21f
+cd13 d13 0 21f
+cd14 d14 0 21f
+cd15 d15 0 21f
 
 * PRESET
 .ic v(xcell0_0.s)=0 v(xcell0_1.s)=0 v(xcell0_2.s)=0 v(xcell0_3.s)=0 v(xcell0_4.s)=0 v(xcell0_5.s)=0 v(xcell0_6.s)=0 v(xcell0_7.s)=0

@@ -715,3 +715,61 @@ the write samples took 506,030 iterations (slowest write 203.84 ns, sample
 121) and the tail 213,425 (106.1 ns at 5 sigma, fit gap 0.201), and the
 other benches the same iterations as in the run of fcc788d. The row
 ``ci_two_cores`` stays open with the best time.
+
+Write samples against a half-minute limit
+-----------------------------------------
+
+The CI of fbe9256 failed the whole-memory specification after 2,415 s, and
+the end of its log shows only that spec failed. The same commit passed on
+this machine on eight cores in 25 minutes (``.ci/run`` on a clean clone,
+1,523 s for both configurations), so CI's host took about 1.6 times as
+long. Each bench's ``minutes`` had been set to two or three times its time in
+the two-core run of 6f23bed, which left the write bench at half a minute a
+sample. Beside the pattern runs on eight cores a sample took up to 18 s
+here, about 29 s at CI's pace, and no other bench came within a factor of
+two of its limit.
+
+Fix. The write bench allows 2 minutes a sample. Every other limit is at
+least twice the bench's time at CI's pace.
+
+Tail without its load muxes on the extracted column
+---------------------------------------------------
+
+Once the column had its layout, the tail stopped at its first seed with
+``unknown subckt ... lucem_mux2``. The tail loads S1_7 with mux 7 of the
+other 15 columns as lucem_mux2 instances, which had come in with the column's
+schematic. The extracted column is flat and defines no lucem_mux2.
+
+Fix. The tail bench lists lucem_mux2 among its cells, so the 15 load muxes
+are simulated from their schematic beside the extracted column.
+
+Pattern stops after WCLK rises on the extracted column
+------------------------------------------------------
+
+With the drawn column in place of its schematic, the pattern stopped on
+"timestep too small" at the decoder's predecoder lines (``pan0``) well after
+a WCLK rise, past the window that had held each corner on the schematic. The
+stops came at about the same delay after the edge's end at each corner, and
+each stopped cycle passed when retried with the next setting.
+
+=======  ====================  ===========================  ======================
+Corner   Old WCLK window       Stops after the edge's end    Stopped attempts
+=======  ====================  ===========================  ======================
+tt       10 ns                 16 ns                        2 (inverse pass)
+slow     80 ns                 115 to 134 ns                 at least 6 in the
+                                                             first 18 us of the
+                                                             inverse pass
+sf       40 ns                 49 ns                        2 in each pass
+fs       20 ns                 32 to 37 ns                  2 (inverse pass)
+fast     10 ns                 none                         0
+=======  ====================  ===========================  ======================
+
+These counts are from ``make check`` on the first drawn column, before the
+level's nets were given equal lengths; the slow and sf passes were stopped by
+hand once the new windows had run.
+
+Fix. The WCLK window is 40 ns at tt, 160 ns at slow, 80 ns at sf and 60 ns
+at fs, and the other pins keep theirs. On the final column (``signoff sim``
+of each pass at one corner) slow took 33,265 and 34,109 iterations and sf
+36,824 and 37,398, with no stop, where sf had taken 61,612 and 68,480 with two
+stops in each pass.

@@ -3,8 +3,9 @@ source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 namespace eval ::segments {
     namespace export read_sequence pwl_lines step_lines state_nodes preset_state \
         write_state read_state hold_lines classify_log state_at chain clip merge window_average integral \
-        read_figures combine_figures
+        read_figures combine_figures name_storage storage_node
     variable edge_ns 20.0
+    variable storage .
 }
 
 # SEQUENCE FILE
@@ -211,11 +212,22 @@ proc ::segments::step_lines {sequence start stop spacing window} {
 
 # STATE
 
+# The extracted column is flat, so its storage nodes are xbit0_s to xbit15_s.
+proc ::segments::name_storage {netlist} {
+    variable storage
+    set storage [expr {[regexp {\mxbit0_s\M} $netlist] ? "_" : "."}]
+}
+
+proc ::segments::storage_node {column word} {
+    variable storage
+    return $column.xbit$word${storage}s
+}
+
 proc ::segments::state_nodes {} {
     set nodes {}
     for {set bit 0} {$bit < 16} {incr bit} {
         for {set word 0} {$word < 16} {incr word} {
-            lappend nodes xdut.xcolumn$bit.xbit$word.s
+            lappend nodes [storage_node xdut.xcolumn$bit $word]
         }
     }
     foreach {level count} {1 8 2 4 3 2} {
@@ -233,7 +245,7 @@ proc ::segments::preset_state {preset vdd} {
     set words [dict get $preset words]
     for {set bit 0} {$bit < 16} {incr bit} {
         for {set word 0} {$word < 16} {incr word} {
-            dict set state xdut.xcolumn$bit.xbit$word.s [expr {(([lindex $words $word] >> $bit) & 1) * $vdd}]
+            dict set state [storage_node xdut.xcolumn$bit $word] [expr {(([lindex $words $word] >> $bit) & 1) * $vdd}]
         }
     }
     set index 0

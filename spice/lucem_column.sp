@@ -46,39 +46,4 @@ xmux3_0 y2_0 y2_1 S3_0 S3B_0 y3_0 VDD VSS lucem_mux2
 xmux3_1 y2_2 y2_3 S3_1 S3B_1 y3_1 VDD VSS lucem_mux2
 xmux4 y3_0 y3_1 S4 S4B Y VDD VSS lucem_mux2
 
-* ESTIMATED WIRE LOADS
-* 0.1 fF/um: data line 61 um, tree nets from 5 um (cell to level 1) to 30 um (level 3 to 4)
-cdata D VSS 6f
-cq0 q0 VSS 0.5f
-cq1 q1 VSS 0.5f
-cq2 q2 VSS 0.5f
-cq3 q3 VSS 0.5f
-cq4 q4 VSS 0.5f
-cq5 q5 VSS 0.5f
-cq6 q6 VSS 0.5f
-cq7 q7 VSS 0.5f
-cq8 q8 VSS 0.5f
-cq9 q9 VSS 0.5f
-cq10 q10 VSS 0.5f
-cq11 q11 VSS 0.5f
-cq12 q12 VSS 0.5f
-cq13 q13 VSS 0.5f
-cq14 q14 VSS 0.5f
-cq15 q15 VSS 0.5f
-cy1_0 y1_0 VSS 1f
-cy1_1 y1_1 VSS 1f
-cy1_2 y1_2 VSS 1f
-cy1_3 y1_3 VSS 1f
-cy1_4 y1_4 VSS 1f
-cy1_5 y1_5 VSS 1f
-cy1_6 y1_6 VSS 1f
-cy1_7 y1_7 VSS 1f
-cy2_0 y2_0 VSS 2f
-cy2_1 y2_1 VSS 2f
-cy2_2 y2_2 VSS 2f
-cy2_3 y2_3 VSS 2f
-cy3_0 y3_0 VSS 3f
-cy3_1 y3_1 VSS 3f
-cy Y VSS 3f
-
 .ends lucem_column

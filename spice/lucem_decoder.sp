@@ -95,43 +95,45 @@ xwl14 WWLB14 WWL14 VDD VSS lucem_inv_x4
 xwl15 WWLB15 WWL15 VDD VSS lucem_inv_x4
 
 * ESTIMATED WIRE LOADS
-* 0.1 fF/um: word lines cross 16 columns at 13 um, strobe and address lines run the decoder's height
+* 0.1 fF/um: strobe and address lines run the decoder's height. Each word
+* line crosses 16 columns at 19.7 um, of which the drawn column holds 5.75 um
+* and the rest, 13.95 um a column, is lumped here
 cstrobe strobe VSS 6f
 caddr0 ADDR0 VSS 10f
 caddr1 ADDR1 VSS 10f
 caddr2 ADDR2 VSS 10f
 caddr3 ADDR3 VSS 10f
-cwl0 WWL0 VSS 20f
-cwl1 WWL1 VSS 20f
-cwl2 WWL2 VSS 20f
-cwl3 WWL3 VSS 20f
-cwl4 WWL4 VSS 20f
-cwl5 WWL5 VSS 20f
-cwl6 WWL6 VSS 20f
-cwl7 WWL7 VSS 20f
-cwl8 WWL8 VSS 20f
-cwl9 WWL9 VSS 20f
-cwl10 WWL10 VSS 20f
-cwl11 WWL11 VSS 20f
-cwl12 WWL12 VSS 20f
-cwl13 WWL13 VSS 20f
-cwl14 WWL14 VSS 20f
-cwl15 WWL15 VSS 20f
-cwlb0 WWLB0 VSS 20f
-cwlb1 WWLB1 VSS 20f
-cwlb2 WWLB2 VSS 20f
-cwlb3 WWLB3 VSS 20f
-cwlb4 WWLB4 VSS 20f
-cwlb5 WWLB5 VSS 20f
-cwlb6 WWLB6 VSS 20f
-cwlb7 WWLB7 VSS 20f
-cwlb8 WWLB8 VSS 20f
-cwlb9 WWLB9 VSS 20f
-cwlb10 WWLB10 VSS 20f
-cwlb11 WWLB11 VSS 20f
-cwlb12 WWLB12 VSS 20f
-cwlb13 WWLB13 VSS 20f
-cwlb14 WWLB14 VSS 20f
-cwlb15 WWLB15 VSS 20f
+cwl0 WWL0 VSS 22f
+cwl1 WWL1 VSS 22f
+cwl2 WWL2 VSS 22f
+cwl3 WWL3 VSS 22f
+cwl4 WWL4 VSS 22f
+cwl5 WWL5 VSS 22f
+cwl6 WWL6 VSS 22f
+cwl7 WWL7 VSS 22f
+cwl8 WWL8 VSS 22f
+cwl9 WWL9 VSS 22f
+cwl10 WWL10 VSS 22f
+cwl11 WWL11 VSS 22f
+cwl12 WWL12 VSS 22f
+cwl13 WWL13 VSS 22f
+cwl14 WWL14 VSS 22f
+cwl15 WWL15 VSS 22f
+cwlb0 WWLB0 VSS 22f
+cwlb1 WWLB1 VSS 22f
+cwlb2 WWLB2 VSS 22f
+cwlb3 WWLB3 VSS 22f
+cwlb4 WWLB4 VSS 22f
+cwlb5 WWLB5 VSS 22f
+cwlb6 WWLB6 VSS 22f
+cwlb7 WWLB7 VSS 22f
+cwlb8 WWLB8 VSS 22f
+cwlb9 WWLB9 VSS 22f
+cwlb10 WWLB10 VSS 22f
+cwlb11 WWLB11 VSS 22f
+cwlb12 WWLB12 VSS 22f
+cwlb13 WWLB13 VSS 22f
+cwlb14 WWLB14 VSS 22f
+cwlb15 WWLB15 VSS 22f
 
 .ends lucem_decoder

@@ -93,36 +93,37 @@ xdrv4 qb4 S4 VDD VSS lucem_inv_x4
 xdrvb4 q4 S4B VDD VSS lucem_inv_x4
 
 * ESTIMATED WIRE LOADS
-* 0.1 fF/um: each select line crosses 16 columns at 13 um
-cs1_0 S1_0 VSS 20f
-cs1_1 S1_1 VSS 20f
-cs1_2 S1_2 VSS 20f
-cs1_3 S1_3 VSS 20f
-cs1_4 S1_4 VSS 20f
-cs1_5 S1_5 VSS 20f
-cs1_6 S1_6 VSS 20f
-cs1_7 S1_7 VSS 20f
-csb1_0 S1B_0 VSS 20f
-csb1_1 S1B_1 VSS 20f
-csb1_2 S1B_2 VSS 20f
-csb1_3 S1B_3 VSS 20f
-csb1_4 S1B_4 VSS 20f
-csb1_5 S1B_5 VSS 20f
-csb1_6 S1B_6 VSS 20f
-csb1_7 S1B_7 VSS 20f
-cs2_0 S2_0 VSS 20f
-cs2_1 S2_1 VSS 20f
-cs2_2 S2_2 VSS 20f
-cs2_3 S2_3 VSS 20f
-csb2_0 S2B_0 VSS 20f
-csb2_1 S2B_1 VSS 20f
-csb2_2 S2B_2 VSS 20f
-csb2_3 S2B_3 VSS 20f
-cs3_0 S3_0 VSS 20f
-cs3_1 S3_1 VSS 20f
-csb3_0 S3B_0 VSS 20f
-csb3_1 S3B_1 VSS 20f
-cs4 S4 VSS 20f
-csb4 S4B VSS 20f
+* 0.1 fF/um: each select line crosses 16 columns at 19.7 um, of which the
+* drawn column holds 3.45 um and the rest, 16.25 um a column, is lumped here
+cs1_0 S1_0 VSS 26f
+cs1_1 S1_1 VSS 26f
+cs1_2 S1_2 VSS 26f
+cs1_3 S1_3 VSS 26f
+cs1_4 S1_4 VSS 26f
+cs1_5 S1_5 VSS 26f
+cs1_6 S1_6 VSS 26f
+cs1_7 S1_7 VSS 26f
+csb1_0 S1B_0 VSS 26f
+csb1_1 S1B_1 VSS 26f
+csb1_2 S1B_2 VSS 26f
+csb1_3 S1B_3 VSS 26f
+csb1_4 S1B_4 VSS 26f
+csb1_5 S1B_5 VSS 26f
+csb1_6 S1B_6 VSS 26f
+csb1_7 S1B_7 VSS 26f
+cs2_0 S2_0 VSS 26f
+cs2_1 S2_1 VSS 26f
+cs2_2 S2_2 VSS 26f
+cs2_3 S2_3 VSS 26f
+csb2_0 S2B_0 VSS 26f
+csb2_1 S2B_1 VSS 26f
+csb2_2 S2B_2 VSS 26f
+csb2_3 S2B_3 VSS 26f
+cs3_0 S3_0 VSS 26f
+cs3_1 S3_1 VSS 26f
+csb3_0 S3B_0 VSS 26f
+csb3_1 S3B_1 VSS 26f
+cs4 S4 VSS 26f
+csb4 S4B VSS 26f
 
 .ends lucem_select

@@ -155,6 +155,15 @@ case segments.state_file_round_trip {
     expect_near [dict get $back xdut.xcolumn15.xbit3.s] 0.6 1e-9 "bit 15 of word 3 read back"
 }
 
+case segments.storage_names_follow_netlist {
+    segments::name_storage "xbit0_s xbit1_s VDD sg13_lv_pmos"
+    set extracted [lindex [segments::state_nodes] 17]
+    segments::name_storage "xbit0 D WWL0 WWLB0 q0 VDD VSS lucem_bit"
+    set schematic [lindex [segments::state_nodes] 17]
+    expect_equal $extracted xdut.xcolumn1.xbit1_s "extracted name"
+    expect_equal $schematic xdut.xcolumn1.xbit1.s "schematic name"
+}
+
 case segments.state_file_missing_node_fails {
     set state [segments::preset_state [dict create words [lrepeat 16 0] selects 0] 0.6]
     set path [file join [scratch] state.txt]
