@@ -191,14 +191,12 @@ cd15 d15 0 21f
 .ic v(xcell1_0.s)=0 v(xcell2_0.s)=0 v(xcell3_0.s)=0 v(xcell4_0.s)=0 v(xcell5_0.s)=0 v(xcell6_0.s)=0 v(xcell7_0.s)=0
 .ic v(xcell8_0.s)=0 v(xcell9_0.s)=0 v(xcell10_0.s)=0 v(xcell11_0.s)=0 v(xcell12_0.s)=0 v(xcell13_0.s)=0 v(xcell14_0.s)=0 v(xcell15_0.s)=0
 
-* chgtol 3e-16 over the configuration's 1e-16: each write within 0.1 ns
-* at two thirds of the iterations. 1e-15 stopped 1 of 200 samples and 1e-14
-* 6 of 49, after a WCLK rise (doc/failures.rst).
-* Trapezoidal integration: every sample's slowest write within 0.1% of
-* gear, at 31% fewer iterations with DIN high from the start; with it
-* chgtol 1e-15 stopped 4 of 200 samples (doc/failures.rst).
+* Trapezoidal integration at the configuration's chgtol of 1e-16. With the
+* extracted word and data line loads, 3e-16 stopped 2 of 200 samples after
+* the first WCLK rise, and gear took 5% more iterations with every slowest
+* write within 0.2 ns (doc/failures.rst).
 * The run ends 500 ns after the second WCLK rise, past the 400 ns limit.
-.option chgtol=3e-16 method=trap
+.option method=trap
 .tran 20n 3u
 
 .control

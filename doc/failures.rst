@@ -773,3 +773,29 @@ at fs, and the other pins keep theirs. On the final column (``signoff sim``
 of each pass at one corner) slow took 33,265 and 34,109 iterations and sf
 36,824 and 37,398, with no stop, where sf had taken 61,612 and 68,480 with two
 stops in each pass.
+
+Write samples stopped on the extracted loads
+--------------------------------------------
+
+With the word and data lines loaded as the extracted column gives them
+(46 fF on WWL, 60 fF on WWLB, 21 fF on each data line, against 20, 20 and
+6 fF before), two of the 200 write samples at slow (22 and 137) stopped on
+"timestep too small" at the DIN driver (``drive_din0``) about 220 ns after
+the first WCLK rise, in ``make check`` and in the two-core CI of 1dd92b4,
+which failed on it. The same stops came back on every run.
+
+===================  =========  ==========  ==================
+Setting              Stopped    Iterations  Slowest write
+===================  =========  ==========  ==================
+trap, chgtol 3e-16   2 of 200   (failed)
+trap, chgtol 1e-16   0 of 200   637,922     381.224 ns (121)
+gear, chgtol 3e-16   0 of 200   672,168     381.078 ns (121)
+===================  =========  ==========  ==================
+
+Fix. The write bench keeps trapezoidal integration at the configuration's
+chgtol of 1e-16. Both rows come from ``signoff sim`` of the write bench at
+slow, 200 samples.
+
+The heavier word lines also moved the slowest write from 203.8 ns to
+381.2 ns (sample 121), against the 400 ns limit. The row is met, with 5% of
+margin, and the word-line driver is the first place to win it back.

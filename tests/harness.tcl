@@ -123,21 +123,26 @@ proc pwl_value {points t} {
 
 # SCRIPTS
 
-# Runs a measure script under this tclsh. Returns a dict of code, out and err.
-proc run_script {script args} {
+# Runs a program with its output in a scratch folder. Returns a dict of code, out and err.
+proc run_program {what command} {
     set directory [scratch]
     set outputFile [file join $directory stdout.txt]
     set errorFile [file join $directory stderr.txt]
     set code 0
-    if {[catch {exec [info nameofexecutable] [measure_file $script] {*}$args > $outputFile 2> $errorFile} message options]} {
+    if {[catch {exec {*}$command > $outputFile 2> $errorFile} message options]} {
         set status [dict get $options -errorcode]
         if {[lindex $status 0] eq "CHILDSTATUS"} {
             set code [lindex $status 2]
         } else {
-            error "could not run $script: $message"
+            error "could not run $what: $message"
         }
     }
     return [dict create code $code out [read_text $outputFile] err [string trim [read_text $errorFile]]]
+}
+
+# Runs a measure script under this tclsh.
+proc run_script {script args} {
+    run_program $script [list [info nameofexecutable] [measure_file $script] {*}$args]
 }
 
 # Sets environment variables for the length of a script, restoring the old ones after it.

@@ -7,25 +7,13 @@ set refusedCases {two-tops empty}
 
 # KLAYOUT RUNS
 
-# Runs a KLayout script in batch mode with -rd settings. Returns a dict of code, out and err.
+# Runs a KLayout script in batch mode with -rd settings.
 proc run_klayout {script settings} {
-    set directory [scratch]
-    set outputFile [file join $directory stdout.txt]
-    set errorFile [file join $directory stderr.txt]
     set arguments {}
     dict for {name value} $settings {
         lappend arguments -rd $name=$value
     }
-    set code 0
-    if {[catch {exec klayout -b -r $script {*}$arguments > $outputFile 2> $errorFile} message options]} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] eq "CHILDSTATUS"} {
-            set code [lindex $status 2]
-        } else {
-            error "could not run klayout: $message"
-        }
-    }
-    return [dict create code $code out [read_text $outputFile] err [string trim [read_text $errorFile]]]
+    run_program klayout [list klayout -b -r $script {*}$arguments]
 }
 
 # KLayout takes a few seconds to start, so every case is drawn in one run and the geometry
