@@ -217,16 +217,20 @@ and the run that covers it. No limit was eased for any of them.
        slow), one grid a ramp, and a 250 ns print step; trapezoidal
        integration first at every corner but sf; operating points from
        hold sources in place of ``.ic``; looser charge tolerance and
-       trapezoidal integration in the write and tail benches. The two-core
-       time (121 minutes in the best of four recorded runs) is still over
-       100 minutes on this machine, so the row ``ci_two_cores`` stays open.
+       trapezoidal integration in the write and tail benches. With the
+       extracted column the two-core time is 94 min (1:34:06) (CI of 11d495f),
+       under 100 minutes but over the 80 aimed, so the row ``ci_two_cores``
+       stays open.
      - two-core CI time and the cost table in the README
    * - H2
      - The later issues were not held to the two-core limit, and the
        extracted column changes every event.
      - moderate
-     - The two-core time is recorded at every landing, and the stops and
-       settings are counted again at each corner on the extracted column.
+     - The two-core time is recorded at every landing. On the extracted
+       column the stops came back after WCLK edges at tt, slow, sf and fs,
+       and the WCLK windows grew to 40, 160, 80 and 60 ns; the counts at each
+       corner are in the README's cost table (CI of 11d495f) and in
+       doc/failures.rst.
      - two-core CI time in the README
    * - H3
      - Dropping reads beyond one a word would save the budget's gap and lose

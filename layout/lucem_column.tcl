@@ -306,8 +306,6 @@ proc draw_lucem_mux2 {} {
 # COLUMN
 
 set rowHeight 3.78
-set bitWidth 5.95
-set muxWidth 3.85
 set treeX 5.95        ;# level-1 muxes abut the array
 set upperX 11.30      ;# levels 2 to 4
 set channelOne {10.00 10.70}
@@ -384,7 +382,7 @@ proc route_pair {layer sourceX up down below target above targetX} {
 }
 
 proc draw_lucem_column {} {
-    global bitWidth muxWidth treeX upperX channelOne channelTwo channelFour outputX strapX columnWidth
+    global treeX upperX channelOne channelTwo channelFour outputX strapX columnWidth
     lassign $channelOne upOne downOne
     lassign $channelTwo upTwo downTwo
     lassign $channelFour upThree downThree

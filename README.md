@@ -34,24 +34,24 @@ A, DIN and WE change at the start of the 2 us write cycle with WCLK low, and WCL
 
 ## Results
 
-The whole-memory rows are held by `signoff run signoff/lucem.toml` and the read-tree tail by `signoff run signoff/lucem_column.toml`. Every row below simulates the extracted column (the drawn lucem_column, extracted by Magic with its wiring capacitance) with the rest of the memory on its schematic (leaf cells netlisted from xschem, levels above in SPICE, estimated wire loads for the word and select lines between columns); the write row is the exception and is marked. The figures are from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 1dd92b4 with an empty HOME (both configurations ended in SIGNOFF OPEN). Margin is the share of the limit left over. Rows that are not met or not run stand in `signoff/pending` with their reasons.
+The whole-memory rows are held by `signoff run signoff/lucem.toml` and the read-tree tail by `signoff run signoff/lucem_column.toml`. Every row below simulates the extracted column (the drawn lucem_column, extracted by Magic with its wiring capacitance) with the rest of the memory on its schematic (leaf cells netlisted from xschem, levels above in SPICE, estimated wire loads for the word and select lines between columns); the write row is the exception and is marked. The figures are from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 11d495f with an empty HOME (both configurations ended in SIGNOFF OPEN). Margin is the share of the limit left over. Rows that are not met or not run stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Corner | Figure | Margin | Source | Run |
 |---|---|---|---|---|---|---|
-| function_typical | 0 errors | tt | 0 errors, slowest read 19.3 ns | met | extracted column | CI of 1dd92b4 (smoke) |
-| checkerboard | 0 errors | tt, slow, fast, sf, fs | 0 errors at each | met | extracted column | CI of 1dd92b4 (pattern) |
-| read_access | 500 ns | slow | 111.0 ns | 78% | extracted column | CI of 1dd92b4 (pattern) |
-| read_tail | 800 ns at 5 sigma | slow | 129.9 ns | 84% | extracted column, schematic select driver and load muxes | CI of 1dd92b4 (tail, 200 seeds) |
+| function_typical | 0 errors | tt | 0 errors, slowest read 19.3 ns | met | extracted column | CI of 11d495f (smoke) |
+| checkerboard | 0 errors | tt, slow, fast, sf, fs | 0 errors at each | met | extracted column | CI of 11d495f (pattern) |
+| read_access | 500 ns | slow | 111.0 ns | 78% | extracted column | CI of 11d495f (pattern) |
+| read_tail | 800 ns at 5 sigma | slow | 129.9 ns | 84% | extracted column, schematic select driver and load muxes | CI of 11d495f (tail, 200 seeds) |
 | read_tail_fit | 0.5 sigma | slow | 0.173 | 65% | same | same run |
-| write_swing | 400 ns, 200 samples | slow | WRITE_NS ns | WRITE_MARGIN | schematic cells with the extracted word and data line loads | CI of 1dd92b4 (write) |
-| read_energy | 1000 fJ (stretch 500 fJ) | tt | 222.5 fJ | 78% (stretch 56%) | extracted column | CI of 1dd92b4 (power) |
+| write_swing | 400 ns, 200 samples | slow | 381.2 ns (sample 121) | 5% | schematic cells with the extracted word and data line loads | CI of 11d495f (write) |
+| read_energy | 1000 fJ (stretch 500 fJ) | tt | 222.5 fJ | 78% (stretch 56%) | extracted column | CI of 11d495f (power) |
 | average_power | 2 uW | tt | 0.118 uW (no test controller yet) | 94% | extracted column | same run |
-| standby | 1.5 uA | fast | 0.571 uA | 62% | extracted column | CI of 1dd92b4 (standby) |
+| standby | 1.5 uA | fast | 0.571 uA | 62% | extracted column | CI of 11d495f (standby) |
 | model_agreement, bist_* | | | not built | | | |
 
-Against the schematic with estimated loads (two-core CI of 6f23bed) the drawn column reads about 10% slower (read access 101.0 to 111.0 ns at slow, the tail 106.1 to 129.9 ns) and spends 16% more energy a read (191.0 to 222.5 fJ), mostly in its data and tree wiring and in the heavier select lines. Standby did not move.
+Against the schematic with estimated loads (two-core CI of 6f23bed) the drawn column reads about 10% slower (read access 101.0 to 111.0 ns at slow, the tail 106.1 to 129.9 ns) and spends 16% more energy a read (191.0 to 222.5 fJ), mostly in its data and tree wiring and in the heavier select lines. Standby did not move. The write row lost most of its margin (203.8 to 381.2 ns) to the word lines, whose extracted load is two to three times the estimate; the word-line driver is the first place to win it back.
 
-The planted fault `word_gate_swap` (word 6's gate on word 9's lines) was caught by function_typical in the same run, with FAULT_ERRORS errors at tt, and the planted layout fault `select_label_slip` by the column's lvs.
+The planted fault `word_gate_swap` (word 6's gate on word 9's lines) was caught by function_typical in the same run, with 16 errors at tt, and the planted layout fault `select_label_slip` by the column's lvs.
 
 Each whole-memory bench runs its pin sequence in segments and retries a cycle that stops with the next step setting; from the second retried cycle on, the rest of the run keeps the setting that passed. The step is bounded by breakpoints from the start of each pin edge to a window after its end, set for each corner and for WCLK apart from the other pins. On the extracted column the WCLK windows had to grow (`doc/failures.rst`). tt, slow, fast and fs start on trapezoidal integration and sf on gear. The stored state is held by hold sources at the operating point. The cost of each bench in the same run, with its time under the load of the two-core run:
 
@@ -65,8 +65,8 @@ Each whole-memory bench runs its pin sequence in segments and retries a cycle th
 | smoke | tt | 40, 10 ns | trap5 | 19.3 ns | 5,507 | 0 | 5,314 | 3 min |
 | power | tt | 40, 10 ns | trap5 | 18.6 ns | 4,259 | 0 | 4,164 | 5 min |
 | standby | fast | 10 ns | trapclock3 |  | 232 | 0 | 232 | 1 min |
-| write, 200 samples | slow | | trapezoidal | | WRITE_ITS | 0 | 506,030 | WRITE_MIN min |
-| tail, 200 seeds | slow | | trapezoidal | | 206,889 | 0 | 213,425 | 18 min |
+| write, 200 samples | slow | | trapezoidal | | 637,922 | 0 | 506,030 | 12 min |
+| tail, 200 seeds | slow | | trapezoidal | | 206,889 | 0 | 213,425 | 25 min |
 
 No bit was read wrong. The pattern took 310,258 iterations over the five corners against 282,351 on the schematic. At fs the inverse pass stopped twice about 37 ns after the end of a WCLK fall, inside its window, and ran the rest of the pass on gear (44 of 47 cycles). The pattern's pin sequences and read schedules are unchanged since 09d30c9 (only the windows and the column moved), and every corner still prints its timed reads (50, or 48 at slow and sf) and all four flip accesses of each pass.
 
@@ -155,6 +155,10 @@ CI runs both configurations side by side, and the pattern runs its two passes si
 
 | Run | Cores | Time | CPU time (user) | Whole memory | Column |
 |---|---|---|---|---|---|
+| `.ci/run` of 11d495f (extracted column), clean clone, empty HOME, nothing else on the machine but short doc edits | 2 (`taskset -c 0,1`) | 94 min (1:34:06), exit 0 | 182 min (10,926 s) | 5,356 s, fault 268 s | 1,484 s |
+| `.ci/run` of 1dd92b4 (extracted column), clean clone, empty HOME, nothing else on the machine but one unit-test run and doc edits | 2 | 93 min (1:33:23), exit 2: two write samples stopped | 182 min (10,903 s) | 5,374 s, fault 206 s | 1,074 s |
+| `.ci/run` of fbe9256, clean clone, empty HOME, layout drawing on the other cores | 8 | 25 min (25:24), exit 0 | 159 min (9,555 s) | 1,381 s, fault 142 s | 943 s |
+| `.ci/run` of fbe9256 (landing) | not known here | 40 min (2,415 s), exit 2: the whole memory's spec failed | not measured | | |
 | `.ci/run` of 6f23bed, clean clone, empty HOME; for part of the run, layout drawing (Magic, KLayout, signoff's drc and lvs of single cells) and a 200-seed tail run, one ngspice at a time, on the other cores | 2 (`taskset -c 0,1`) | 121 min (2:00:39), exit 0 | 237 min (14,249 s) | 7,051 s, fault 187 s | 2,512 s |
 | `.ci/run` of 9a8d5ad (landing; the code of fcc788d) | not known here | 44 min (2,616 s) | not measured | | |
 | `.ci/run` of fcc788d, clean clone, empty HOME, nothing else on the machine | 2 | 135 min, exit 0 | 266 min (15,955 s) | 7,903 s, fault 201 s | 3,002 s |
@@ -162,4 +166,4 @@ CI runs both configurations side by side, and the pattern runs its two passes si
 | `.ci/run` of 09d30c9, other six cores busy | 2 | 164 min | 322 min | | |
 | `.ci/run` of 56584c2 (landing; the code of 5bda949) | 8 | 58 min (3,472 s) | not measured | | |
 
-The two-core run of 6f23bed is the best of four recorded attempts and still over the 100 minutes that CI must keep, so `ci_two_cores` in `signoff/pending` keeps its time. About 165 of its 237 core-minutes are the pattern, by its iteration count (282,351 at about 35 ms); the 200 write samples took 19 minutes on both cores at the end of the run, and the tail's 200 seeds ran 42 minutes beside the pattern. A whole-memory iteration costs 32 to 36 ms on one free core of this machine (AMD EPYC, family 23 model 1), against the 20 ms on which the plan's budget rests, and 80% of it is the PSP model's evaluation. The ways tried to take fewer time points on the same grids, and why they were dropped, are in `doc/failures.rst`. Each bench's `minutes` is two to three times its time in the two-core run of 6f23bed.
+The two-core runs of 1dd92b4 and 11d495f are the first with the extracted column, and the first under 100 minutes, but still over the 80 aimed, so `ci_two_cores` in `signoff/pending` keeps the best time. The pattern is most of each run (310,258 iterations over the five corners, 23 to 38 minutes a corner beside the other benches), the 200 write samples take 12 minutes at the end, and the tail's 200 seeds ran 18 to 25 minutes beside the pattern. The two-core run of 6f23bed, on the schematic, took 121 minutes with layout work and a tail run on the other cores for part of it. A whole-memory iteration costs 32 to 36 ms on one free core of this machine (AMD EPYC, family 23 model 1), against the 20 ms on which the plan's budget rests, and 80% of it is the PSP model's evaluation. The ways tried to take fewer time points on the same grids, and why they were dropped, are in `doc/failures.rst`. Each bench's `minutes` is at least twice its time in the two-core runs, and the write bench's 2 minutes a sample leave room for CI hosts that ran the same work 1.6 times slower than this machine.
