@@ -252,3 +252,10 @@ and the run that covers it. No limit was eased for any of them.
      - Not taken. CI runs on the session's own machine, whose cores are its
        own, and ``taskset`` reproduces a two-core machine.
      - none
+   * - L1
+     - A closing old-path select latch takes the new address bit, so up to
+       three muxes off the path switch in each bit.
+     - minor
+     - Not mended: the cheapest of three attempts cost 17% more pattern
+       iterations (doc/failures.rst).
+     - select bench, pending rows

@@ -799,3 +799,81 @@ slow, 200 samples.
 The heavier word lines also moved the slowest write from 203.8 ns to
 381.2 ns (sample 121), against the 400 ns limit. The row is met, with 5% of
 margin, and the word-line driver is the first place to win it back.
+
+Select latches off the path take the new address bit
+----------------------------------------------------
+
+A read is meant to switch only the four muxes of the addressed path in each
+bit. When the predecoder and a held address bit move in the same read, a
+select latch of the old path is still open when the new bit reaches its
+input, takes it, and its select pair swings across all 16 columns, off the
+new path. The data read stays right, because that mux no longer feeds DOUT.
+
+The cause is the depth of the two paths. A latch's data (ADDR0 to ADDR3) is
+two gates from the pin, while its enable closes three to six gates after it
+(address buffer, then predecoder NAND2 and inverter where the predecoder
+moves, then the enable gate and its inverter). On the select bench at slow
+the last latch closes 32 ns after the pin edge and the first new bit
+arrives after 8.7 ns.
+
+The select bench (``benches/select.sp``) shows it on the decoder and the
+select latches as the macro wires them: 3 pairs off the new path in one
+read at every corner, and 5 pairs in one read in all (6 at fs), against the
+rows' 0 and 4.
+
+Three mends were tried. Each closes every latch on the undelayed address
+and RE, gives the latches a delayed copy of their address bit, and opens a
+latch only when its enable holds on both the undelayed predecoder lines and
+delayed copies, so the structure of predecoder lines qualified with RE and
+held selects stays. Each was run outside CI (``signoff sim``) on the select
+bench at all five corners and on the smoke at tt, and the last two on the
+pattern at tt, with the extracted column. The mismatch seeds were run by
+hand in ngspice on the select bench with the kit's mismatch sections.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Select bench, five corners
+     - Whole-memory cost at tt
+   * - 1. A delay cell on each bit and on RE (two inverting stages of 1 x
+       1 um devices, each loading 74.6 fF of MIM), the enables taking the
+       delayed bits one or two gates after the latches
+     - 0 off the path, at most 4 swings at every corner. The bit reached an
+       opening latch only 0.7 ns (fast) to 11.1 ns (slow) before it opened,
+       and in 30 mismatch seeds at slow up to 21 ns after it
+     - smoke stopped twice and took 18,011 iterations in five attempts,
+       against 5,507; slowest read 37.9 ns against 19.3 ns
+   * - 2. The same cells, with a lag cell (24.6 fF) between the latches' copy
+       and the enables' copy
+     - 0 off the path, at most 4 swings at every corner, with 6.5 to 32.5 ns
+       from a closing latch to its new bit and 4.2 to 31.7 ns from the new
+       bit to an opening latch. In 21 mismatch seeds at slow and at sf and
+       8 at fast no extra pair swung, though in one seed at slow a latch
+       opened 1.1 ns before its new bit
+     - pattern 67,009 iterations against 49,841 (34% more), slowest read
+       47.7 ns against 18.9 ns; smoke 7,822 iterations (42% more)
+   * - 3. Inverter chains in place of the cells, 14 stages on each bit, two
+       more for the enables and 16 on RE
+     - 0 off the path, at most 4 swings at every corner, but at fast a
+       latch closed only as its new bit arrived (0.1 ns short)
+     - pattern 58,295 iterations (17% more), slowest read 27.2 ns; smoke
+       6,630 iterations (20% more)
+
+Every delay that puts a closing latch ahead of its new bit also spreads
+each read's switching over more time, and the whole-memory benches pay for
+it in time points. The pattern is about 85% of CI's processor time, so the
+cheapest attempt would take the two-core CI from 94 minutes to about 108,
+past the 100 allowed, where the row ``ci_two_cores`` is already open at 94.
+Cells of one loaded stage in series were also tried on the way and dropped,
+because their rise and fall differ up to fivefold at slow and do not
+cancel.
+
+The circuit is therefore left as it was. The rows ``select_off_path`` and
+``select_swings`` stay open in ``signoff/pending`` with the figures above,
+and the README says that up to three muxes off the path switch in each bit.
+
+The select bench itself stopped on "timestep too small" at fs on
+trapezoidal integration with chgtol 1e-15, and at fast with the read
+period cut to 500 ns. On gear at chgtol 1e-15 it runs through at every
+corner in 11,226 to 11,906 iterations.

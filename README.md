@@ -1,6 +1,6 @@
 # LUCEM
 
-LUCEM is a 16-word by 16-bit register memory for an IHP SG13G2 wearable chip. It runs from the logic supply alone, 0.55 to 0.70 V over 0 to 70 C, and is built only from sg13_lv MOS as fully static CMOS. Every bit is a latch with a transmission-gate input, and every bit is read through its own four-level tree of 2:1 transmission-gate muxes. The select of each tree level is held in a small latch that opens only while its mux is on the addressed path, so a read switches four muxes in each bit and nothing else. Every NMOS is 0.13 um long, where the kit's devices leak least at fast, and every PMOS 0.18 um, where they leak less at fast and drive more at slow (`doc/device_lengths.rst`). LUCEM has no feedback amplifier and no self-biased block, so no stability or start-up row applies to it. The bit column is drawn in Magic and every bench that uses it simulates its extracted netlist; the decoder, the select latches and drivers and the I/O are not drawn yet.
+LUCEM is a 16-word by 16-bit register memory for an IHP SG13G2 wearable chip. It runs from the logic supply alone, 0.55 to 0.70 V over 0 to 70 C, and is built only from sg13_lv MOS as fully static CMOS. Every bit is a latch with a transmission-gate input, and every bit is read through its own four-level tree of 2:1 transmission-gate muxes. The select of each tree level is held in a small latch that opens only while its mux is on the addressed path, so a read switches the muxes of that path in each bit. When the predecoder and a held address bit move in the same read, a latch of the old path can still take the new bit, and up to three muxes off the path also switch in each bit (the select bench below). Every NMOS is 0.13 um long, where the kit's devices leak least at fast, and every PMOS 0.18 um, where they leak less at fast and drive more at slow (`doc/device_lengths.rst`). LUCEM has no feedback amplifier and no self-biased block, so no stability or start-up row applies to it. The bit column is drawn in Magic and every bench that uses it simulates its extracted netlist; the decoder, the select latches and drivers and the I/O are not drawn yet.
 
 ```
    A[3:0] ---> input buffers ---> predecoder A (a1 a0) ---> pa_n[3:0] --+--> word gates x16 --> WWL/WWLB[15:0]
@@ -34,7 +34,7 @@ A, DIN and WE change at the start of the 2 us write cycle with WCLK low, and WCL
 
 ## Results
 
-The whole-memory rows are held by `signoff run signoff/lucem.toml` and the read-tree tail by `signoff run signoff/lucem_column.toml`. Every row below simulates the extracted column (the drawn lucem_column, extracted by Magic with its wiring capacitance) with the rest of the memory on its schematic (leaf cells netlisted from xschem, levels above in SPICE, estimated wire loads for the word and select lines between columns); the write row is the exception and is marked. The figures are from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 11d495f with an empty HOME (both configurations ended in SIGNOFF OPEN). Margin is the share of the limit left over. Rows that are not met or not run stand in `signoff/pending` with their reasons.
+The whole-memory rows are held by `signoff run signoff/lucem.toml` and the read-tree tail by `signoff run signoff/lucem_column.toml`. Every row below simulates the extracted column (the drawn lucem_column, extracted by Magic with its wiring capacitance) with the rest of the memory on its schematic (leaf cells netlisted from xschem, levels above in SPICE, estimated wire loads for the word and select lines between columns); the write row and the select rows, which need no column, are the exceptions and are marked. The figures are from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 11d495f with an empty HOME (both configurations ended in SIGNOFF OPEN). Margin is the share of the limit left over. Rows that are not met or not run stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Corner | Figure | Margin | Source | Run |
 |---|---|---|---|---|---|---|
@@ -48,8 +48,12 @@ The whole-memory rows are held by `signoff run signoff/lucem.toml` and the read-
 | average_power | 2 uW | tt | 0.118 uW (no test controller yet) | 94% | extracted column | same run |
 | standby | 1.5 uA | fast | 0.571 uA | 62% | extracted column | CI of 11d495f (standby) |
 | model_agreement, bist_* | | | not built | | | |
+| select_off_path | 0 pairs | tt, slow, fast, sf, fs | 3 pairs at each | not met | decoder and select latches, schematic | CI of NEWCI (select) |
+| select_swings | 4 pairs | tt, slow, fast, sf, fs | 5 pairs, 6 at fs | not met | same | same run |
 
 Against the schematic with estimated loads (two-core CI of 6f23bed) the drawn column reads about 10% slower (read access 101.0 to 111.0 ns at slow, the tail 106.1 to 129.9 ns) and spends 16% more energy a read (191.0 to 222.5 fJ), mostly in its data and tree wiring and in the heavier select lines. Standby did not move. The write row lost most of its margin (203.8 to 381.2 ns) to the word lines, whose extracted load is two to three times the estimate; the word-line driver is the first place to win it back.
+
+The select rows count the select pairs that swing in one read. The select bench drives the decoder and the select latches, wired as in the macro, through the bench's kit inverters, loads every select line with the TG gates of the 16 columns (one 16-finger device of each type) and the drawn column's wiring, and reads 0, 15, 0, 15, 1, 14, 1, 6, 9, 6, 5, 10, 5, 12, 3, 12 every 500 ns with RE high. These reads move the predecoder and a held address bit together, and a select latch of the old path is then still open when the new bit reaches it, so up to three pairs off the new path swing. The data read stays right, because those muxes no longer feed DOUT. Three mends that close the latches first met both rows at every corner, but the cheapest added 17% to the pattern's iterations at tt, which the two-core CI time cannot take, so the circuit stays as it was and both rows stay open (`doc/failures.rst`).
 
 The planted fault `word_gate_swap` (word 6's gate on word 9's lines) was caught by function_typical in the same run, with 16 errors at tt, and the planted layout fault `select_label_slip` by the column's lvs.
 
@@ -67,6 +71,7 @@ Each whole-memory bench runs its pin sequence in segments and retries a cycle th
 | standby | fast | 10 ns | trapclock3 |  | 232 | 0 | 232 | 1 min |
 | write, 200 samples | slow | | trapezoidal | | 637,922 | 0 | 506,030 | 12 min |
 | tail, 200 seeds | slow | | trapezoidal | | 206,889 | 0 | 213,425 | 25 min |
+| select | each of five | | gear | | 11,226 to 11,906 | 0 | (new) | SELTIME |
 
 No bit was read wrong. The pattern took 310,258 iterations over the five corners against 282,351 on the schematic. At fs the inverse pass stopped twice about 37 ns after the end of a WCLK fall, inside its window, and ran the rest of the pass on gear (44 of 47 cycles). The pattern's pin sequences and read schedules are unchanged since 09d30c9 (only the windows and the column moved), and every corner still prints its timed reads (50, or 48 at slow and sf) and all four flip accesses of each pass.
 
@@ -142,7 +147,7 @@ Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN mean
 | `spice/` | Levels above the leaf cells: lucem_column, lucem_decoder, lucem_select, lucem_io, lucem |
 | `layout/` | The column's Magic script, our own KLayout rule deck and the picture script |
 | `benches/` | ngspice decks, the Tcl generators of their pin sequences, the tail and whole-memory commands, and the crossings and device-length scripts |
-| `measure/` | Read, write-time, lognormal-fit and model-header code used by the benches |
+| `measure/` | Read, write-time, select-swing, lognormal-fit and model-header code used by the benches |
 | `tests/` | Unit tests of `measure/` and of the rule deck (`tests/cases/` holds their inputs) and the planted faults |
 | `signoff/` | The configuration, the copy of the locked limits, and the pending list |
 | `doc/` | Plan review table, the notes on design failures, device lengths and range crossings, and the column's picture |
